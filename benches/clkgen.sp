@@ -1,0 +1,128 @@
+clkgen testbench with the column's switch-gate loads
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vload vload 0 {vdd}
+Vsrc vsrc 0 {vdd}
+
+* CLOCK SOURCE
+Vclk clksrc 0 pulse({vdd} 0 1n 100p 100p 7.4n 15n)
+Xdrive clk clksrc vsrc 0 sg13g2_inv_1
+
+Xdut clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clkgen
+
+* PHI1 LOAD
+XL1a 0 phi1 0 0 sg13_lv_nmos w=2u l=0.13u
+XL1b 0 phi1 0 0 sg13_lv_nmos w=2u l=0.13u
+XL1c 0 phi1 0 0 sg13_lv_nmos w=1u l=0.13u
+XL1d 0 phi1 0 0 sg13_lv_nmos w=1u l=0.13u
+XL1e 0 phi1 0 0 sg13_lv_nmos w=1u l=0.13u
+XL1f 0 phi1 0 0 sg13_lv_nmos w=1u l=0.13u
+XL1g 0 phi1 0 0 sg13_lv_nmos w=2u l=0.13u   $ comparator tail
+XL1h vload phi1 vload vload sg13_lv_pmos w=0.5u l=0.13u   $ comparator reset
+XL1i vload phi1 vload vload sg13_lv_pmos w=0.5u l=0.13u
+XL1j vload phi1 vload vload sg13_lv_pmos w=0.5u l=0.13u
+XL1k vload phi1 vload vload sg13_lv_pmos w=0.5u l=0.13u
+Xcw1 phi1 0 cparasitic c=10f
+
+* PHI1B LOAD
+XL1ba vload phi1b vload vload sg13_lv_pmos w=2u l=0.13u
+XL1bb vload phi1b vload vload sg13_lv_pmos w=2u l=0.13u
+XL1bc vload phi1b vload vload sg13_lv_pmos w=2u l=0.13u
+XL1bd vload phi1b vload vload sg13_lv_pmos w=2u l=0.13u
+Xcw1b phi1b 0 cparasitic c=10f
+
+* PHI1D AND PHI1DB LOAD
+XL1da 0 phi1d 0 0 sg13_lv_nmos w=2u l=0.13u
+XL1db 0 phi1d 0 0 sg13_lv_nmos w=2u l=0.13u
+XL1dc 0 phi1d 0 0 sg13_lv_nmos w=2u l=0.13u
+XL1dd 0 phi1d 0 0 sg13_lv_nmos w=2u l=0.13u
+Xcw1d phi1d 0 cparasitic c=10f
+XL1dba vload phi1db vload vload sg13_lv_pmos w=4u l=0.13u
+XL1dbb vload phi1db vload vload sg13_lv_pmos w=4u l=0.13u
+XL1dbc vload phi1db vload vload sg13_lv_pmos w=4u l=0.13u
+XL1dbd vload phi1db vload vload sg13_lv_pmos w=4u l=0.13u
+Xcw1db phi1db 0 cparasitic c=10f
+
+* PHI2 LOAD
+XL2a 0 phi2 0 0 sg13_lv_nmos w=2u l=0.13u
+XL2b 0 phi2 0 0 sg13_lv_nmos w=2u l=0.13u
+XL2c 0 phi2 0 0 sg13_lv_nmos w=1u l=0.13u
+XL2d 0 phi2 0 0 sg13_lv_nmos w=1u l=0.13u
+XL2e 0 phi2 0 0 sg13_lv_nmos w=1u l=0.13u
+XL2f 0 phi2 0 0 sg13_lv_nmos w=1u l=0.13u
+Xcw2 phi2 0 cparasitic c=10f
+
+* PHI2B LOAD
+XL2ba vload phi2b vload vload sg13_lv_pmos w=2u l=0.13u
+XL2bb vload phi2b vload vload sg13_lv_pmos w=2u l=0.13u
+XL2bc vload phi2b vload vload sg13_lv_pmos w=2u l=0.13u
+XL2bd vload phi2b vload vload sg13_lv_pmos w=2u l=0.13u
+Xcw2b phi2b 0 cparasitic c=10f
+
+* PHI2D AND PHI2DB LOAD
+* Four DAC select gate inputs on phi2d and two reset gate inputs on phi2db, each
+* an inverter-sized pair like the kit's nand2_1 input.
+XL2dna 0 phi2d 0 0 sg13_lv_nmos w=0.74u l=0.13u
+XL2dnb 0 phi2d 0 0 sg13_lv_nmos w=0.74u l=0.13u
+XL2dnc 0 phi2d 0 0 sg13_lv_nmos w=0.74u l=0.13u
+XL2dnd 0 phi2d 0 0 sg13_lv_nmos w=0.74u l=0.13u
+XL2dpa vload phi2d vload vload sg13_lv_pmos w=1.12u l=0.13u
+XL2dpb vload phi2d vload vload sg13_lv_pmos w=1.12u l=0.13u
+XL2dpc vload phi2d vload vload sg13_lv_pmos w=1.12u l=0.13u
+XL2dpd vload phi2d vload vload sg13_lv_pmos w=1.12u l=0.13u
+Xcw2d phi2d 0 cparasitic c=10f
+XL2dbna 0 phi2db 0 0 sg13_lv_nmos w=0.74u l=0.13u
+XL2dbnb 0 phi2db 0 0 sg13_lv_nmos w=0.74u l=0.13u
+XL2dbpa vload phi2db vload vload sg13_lv_pmos w=1.12u l=0.13u
+XL2dbpb vload phi2db vload vload sg13_lv_pmos w=1.12u l=0.13u
+Xcw2db phi2db 0 cparasitic c=10f
+
+.control
+set num_threads=1
+save vdd clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db i(vdd)
+tran 2p 172n 0 5p
+
+* EDGES OF THE FIFTH CYCLE
+* clk rises at 61 ns and falls at 68.5 ns, phi2 ends at the rise at 76 ns.
+let th = 0.5*v(vdd)[0]
+meas tran p1fall when v(phi1)=th fall=1 td=66n > /dev/null
+meas tran p1brise when v(phi1b)=th rise=1 td=66n > /dev/null
+meas tran p1dfall when v(phi1d)=th fall=1 td=66n > /dev/null
+meas tran p1dbrise when v(phi1db)=th rise=1 td=66n > /dev/null
+meas tran p2rise when v(phi2)=th rise=1 td=66n > /dev/null
+meas tran p2bfall when v(phi2b)=th fall=1 td=66n > /dev/null
+meas tran p2drise when v(phi2d)=th rise=1 td=66n > /dev/null
+meas tran p2dbfall when v(phi2db)=th fall=1 td=66n > /dev/null
+meas tran p2fall when v(phi2)=th fall=1 td=74n > /dev/null
+meas tran p2brise when v(phi2b)=th rise=1 td=74n > /dev/null
+meas tran p2dfall when v(phi2d)=th fall=1 td=74n > /dev/null
+meas tran p2dbrise when v(phi2db)=th rise=1 td=74n > /dev/null
+meas tran p1rise when v(phi1)=th rise=1 td=74n > /dev/null
+meas tran p1bfall when v(phi1b)=th fall=1 td=74n > /dev/null
+meas tran p1drise when v(phi1d)=th rise=1 td=74n > /dev/null
+meas tran p1dbfall when v(phi1db)=th fall=1 td=74n > /dev/null
+
+* SUPPLY OVER TEN CYCLES
+meas tran iavg avg i(vdd) from=16n to=166n > /dev/null
+
+* FIGURES
+let off1 = max(max(p1fall, p1brise), max(p1dfall, p1dbrise))
+let on2 = min(min(p2rise, p2bfall), min(p2drise, p2dbfall))
+let off2 = max(max(p2fall, p2brise), max(p2dfall, p2dbrise))
+let on1 = min(min(p1rise, p1bfall), min(p1drise, p1dbfall))
+let gap12 = (on2 - off1)*1e9
+let gap21 = (on1 - off2)*1e9
+let lead1 = (p1dfall - p1fall)*1e9
+let lead2 = (p2dfall - p2fall)*1e9
+let window = (p2fall - p2rise)*1e9
+let power = -iavg*v(vdd)[0]*1e6
+echo "gap_12_ns = $&gap12"
+echo "gap_21_ns = $&gap21"
+echo "top_lead_1_ns = $&lead1"
+echo "top_lead_2_ns = $&lead2"
+echo "window_ns = $&window"
+echo "supply_uw = $&power"
+.endc
+
+.end

@@ -1,0 +1,45 @@
+* BENCH REFERENCES
+* chip-level buffers seen through 50 ohm and 2 pF of decoupling
+vrefp_src refp_s 0 0.71
+vrefn_src refn_s 0 0.49
+vrin_src rin_s 0 0.60
+vcmi_src cmi_s 0 0.25
+vcmo_src cmo_s 0 0.60
+rrefp refp_s vrefp 50
+rrefn refn_s vrefn 50
+rrin rin_s vrin 50
+rcmi cmi_s vcmi 50
+rcmo cmo_s vcmo 50
+crefp vrefp 0 2p
+crefn vrefn 0 2p
+crin vrin 0 2p
+ccmi vcmi 0 2p
+ccmo vcmo 0 2p
+
+* PIXEL BUS AND CALIBRATION LEVELS
+vpix_src pix_s 0 {0.60 + vin}
+rpix pix_s vpix 5k
+cpix vpix 0 1.5p
+vcallo_src callo_s 0 0.4766
+rcallo callo_s vcallo 5k
+ccallo vcallo 0 1.5p
+vcalhi_src calhi_s 0 0.7357
+rcalhi calhi_s vcalhi 5k
+ccalhi vcalhi 0 1.5p
+
+* SUPPLY AND BIAS CURRENT
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+iref vdd iref 10u
+
+* CLOCK AND CONTROLS
+* bench sources with 100 ps edges through kit inverters, so each source is the complement
+* the inverters stand for chip-level drivers and have their own supply, left out of the column's power
+vclk_src clk_s 0 pulse({vdd} 0 5n 100p 100p 7.4n {tper})
+vrst_src rst_s 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
+vcal_src cal_s 0 {vdd}
+vcalsel_src calsel_s 0 {vdd}
+xiclk clk clk_s vddb 0 sg13g2_inv_1
+xirst rst rst_s vddb 0 sg13g2_inv_1
+xical cal cal_s vddb 0 sg13g2_inv_1
+xicalsel calsel calsel_s vddb 0 sg13g2_inv_1

@@ -1,0 +1,55 @@
+Dercol function: one DC input converted by the whole column in a 128-cycle run
+.include spice/column.spice
+.param vin=0
+.param osr=128
+.param tper=15n
+.param trise0=50n
+.param trst=53n
+.param ten_on={trise0 + 10.5n}
+.param ten_off={trise0 + osr*tper + 10.5n}
+
+.include benches/column_bench.inc
+
+* COLUMN
+xcol vpix vrin vcallo vcalhi vrefp vrefn vcmi vcmo iref clk rst cal calsel d db vdd 0 column
+
+* SWITCH ON-RESISTANCE
+* a spare gate of the column's size, on, at the 0.5 and 0.6 V levels that are hardest on it at 1.08 V
+xtg5 tg5a tg5b vdd 0 vdd 0 column_tgate
+vtg5a tg5a 0 0.50
+vtg5b tg5b 0 0.49
+xtg6 tg6a tg6b vdd 0 vdd 0 column_tgate
+vtg6a tg6a 0 0.60
+vtg6b tg6b 0 0.59
+
+* INPUT RECORD
+* the post script reads the converted input from the run itself
+vvin_set vin_set 0 {vin}
+
+* DECIMATOR RTL IN THE RUN
+ven_src en 0 pwl(0 0 {ten_on} 0 {ten_on+100p} {vdd} {ten_off} {vdd} {ten_off+100p} 0)
+adecimator_in [clk rst en d] [clk_dig rst_dig en_dig d_dig] decimator_in
+adecimator [clk_dig rst_dig en_dig d_dig] [dump_dig valid_dig] decimator_rtl
+* XSPICE bridges default to 1 ns of delay, and adc_bridge gives X between its thresholds
+.model decimator_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model decimator_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/decimator_cosim_128.vvp"] delay=10p
+
+* SOLVER
+* reltol 1e-3 halves the run time; at tt and vin = 0.01 V it gave the same 128 bits as 1e-4
+.option reltol=1e-3
+
+.control
+save d db clk rst en vin_set vtg5a#branch vtg6a#branch
+tran 50p 1982n 0 50p
+meas tran itg5 find vtg5a#branch at=20n > /dev/null
+meas tran itg6 find vtg6a#branch at=20n > /dev/null
+let itg = abs(itg5)
+if abs(itg6) < itg
+  let itg = abs(itg6)
+end
+let tg_ron_ohm = 0.01/itg
+echo "tg_ron_ohm = $&tg_ron_ohm"
+linearize d clk vin_set
+wrdata function_bits.txt d clk vin_set
+.endc
+.end

@@ -1,0 +1,297 @@
+Dercol loop stability of the integrator, CMFB and boosters
+
+* SUPPLY AND REFERENCES
+* Every reference is a bench buffer behind 50 ohm and 2 pF.
+vdd vdd 0 {vdd}
+vss vss 0 0
+vhi hi 0 {vdd}
+vlo lo 0 0
+vcmo_s vcmo_s 0 0.6
+rcmo vcmo_s vcmo 50
+ccmo vcmo 0 2p
+vcmi_s vcmi_s 0 0.25
+rcmi vcmi_s vcmi 50
+ccmi vcmi 0 2p
+vrin_s vrin_s 0 0.6
+rrin vrin_s vrin 50
+crin vrin 0 2p
+vrefp_s vrefp_s 0 0.71
+rrefp vrefp_s vrefp 50
+crefp vrefp 0 2p
+vrefn_s vrefn_s 0 0.49
+rrefn vrefn_s vrefn 50
+crefn vrefn 0 2p
+
+* SWITCHES
+.subckt topswitch a b g vss
+XM a g b vss sg13_lv_nmos w=2u l=0.13u
+.ends topswitch
+
+.subckt gate a b g gb vdd vss
+XMN a g b vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMP a gb b vdd sg13_lv_pmos w=12u l=0.13u ng=3
+.ends gate
+
+* SAMPLING NETWORK
+* Cs top plates go to the OTA inputs in phi2 and to vcmi in phi1. Bottom plates go to the DAC levels in phi2 and to vrin in phi1.
+.subckt sampler stp stn sbp sbn vgp vgn phi1 phi1b phi2 phi2b vcmi vrin vrefp vrefn vdd vss
+xtp2 stp vgp phi2 vss topswitch
+xtn2 stn vgn phi2 vss topswitch
+xtp1 stp vcmi phi1 vss topswitch
+xtn1 stn vcmi phi1 vss topswitch
+xbp2 sbp vrefp phi2 phi2b vdd vss gate
+xbn2 sbn vrefn phi2 phi2b vdd vss gate
+xbp1 sbp vrin phi1 phi1b vdd vss gate
+xbn1 sbn vrin phi1 phi1b vdd vss gate
+.ends sampler
+
+* OPEN CORE
+* The blocks of core with every loop port brought out, for the CMFB and booster loops.
+.subckt opencore vgp vgn outp outn cmo cmx ncgp ncgn bncgp bncgn pcgp pcgn bpcgp bpcgn stp stn sbp sbn phi1 phi1b phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss
+xota vgp vgn outp outn cmo ncgp ncgn nfp nfn pcgp pcgn pfp pfn vbn vbp vdd vss ota
+xboostn nfp nfn bncgp bncgn vbn vbnc vbp vdd vss boost_n
+xboostp pfp pfn bpcgp bpcgn vbp vbpc vbn vdd vss boost_p
+xcmfb outp outn cmx vcmo vbn phi1 phi1b phi2 phi2b vdd vss cmfb
+xcsp1 stp sbp cap_cmim w=4u l=4u
+xcsp2 stp sbp cap_cmim w=4u l=4u
+xcsn1 stn sbn cap_cmim w=4u l=4u
+xcsn2 stn sbn cap_cmim w=4u l=4u
+xcip1 vgp outp cap_cmim w=4u l=4u
+xcip2 vgp outp cap_cmim w=4u l=4u
+xcip3 vgp outp cap_cmim w=4u l=4u
+xcip4 vgp outp cap_cmim w=4u l=4u
+xcin1 vgn outn cap_cmim w=4u l=4u
+xcin2 vgn outn cap_cmim w=4u l=4u
+xcin3 vgn outn cap_cmim w=4u l=4u
+xcin4 vgn outn cap_cmim w=4u l=4u
+xwgp vgp vss cparasitic c=3f
+xwgn vgn vss cparasitic c=3f
+xwop outp vss cparasitic c=5f
+xwon outn vss cparasitic c=5f
+xwbp sbp vss cparasitic c=5f
+xwbn sbn vss cparasitic c=5f
+.ends opencore
+
+* DC SERVOS
+* The integrator inputs and cmc are held by charge alone. Each servo gives them their steady state through a 1T inductor, which is open at every analysed frequency.
+.subckt servo vgp vgn outp outn cmc vcmi vcmo vbn
+eip sip 0 value={v(vcmi)+0.5*(v(outp)-v(outn))}
+ein sin 0 value={v(vcmi)-0.5*(v(outp)-v(outn))}
+lip sip vgp 1T
+lin sin vgn 1T
+ecm scm 0 value={v(vbn)+0.5*(v(outp)+v(outn))-v(vcmo)}
+lcm scm cmc 1T
+.ends servo
+
+* INTEGRATING PHASE LOOP
+* Each loop is opened by a series voltage source and a shunt current source at the same point, so that both sides keep their real loads.
+xbias2 iref2 vbn2 vbnc2 vbp2 vbpc2 vdd vss bias
+iref2 vdd iref2 10u
+xcore2 vgp2 vgn2 outp2 outn2 fbp2 fbn2 stp2 stn2 sbp2 sbn2 lo hi hi lo vcmo vbn2 vbnc2 vbp2 vbpc2 vdd vss core
+xsmp2 stp2 stn2 sbp2 sbn2 vgp2 vgn2 lo hi hi lo vcmi vrin vrefp vrefn vdd vss sampler
+xsrv2 vgp2 vgn2 outp2 outn2 xcore2.cmc vcmi vcmo vbn2 servo
+xldp2 outp2 vss cparasitic c=15f
+xldn2 outn2 vss cparasitic c=15f
+vbkp2 outp2 fbp2 dc 0 ac 1
+vbkn2 outn2 fbn2 dc 0 ac -1
+ibkp2 0 fbp2 dc 0 ac 0
+ibkn2 0 fbn2 dc 0 ac 0
+
+* HOLDING PHASE LOOP
+xbias1 iref1 vbn1 vbnc1 vbp1 vbpc1 vdd vss bias
+iref1 vdd iref1 10u
+xcore1 vgp1 vgn1 outp1 outn1 fbp1 fbn1 stp1 stn1 sbp1 sbn1 hi lo lo hi vcmo vbn1 vbnc1 vbp1 vbpc1 vdd vss core
+xsmp1 stp1 stn1 sbp1 sbn1 vgp1 vgn1 hi lo lo hi vcmi vrin vrefp vrefn vdd vss sampler
+xsrv1 vgp1 vgn1 outp1 outn1 xcore1.cmc vcmi vcmo vbn1 servo
+xldp1 outp1 vss cparasitic c=15f
+xldn1 outn1 vss cparasitic c=15f
+vbkp1 outp1 fbp1 dc 0 ac 1
+vbkn1 outn1 fbn1 dc 0 ac -1
+ibkp1 0 fbp1 dc 0 ac 0
+ibkn1 0 fbn1 dc 0 ac 0
+
+* CMFB LOOP, PHI1 STATE
+xbias3 iref3 vbn3 vbnc3 vbp3 vbpc3 vdd vss bias
+iref3 vdd iref3 10u
+xopen3 vgp3 vgn3 outp3 outn3 cmo3 cmx3 ncgp3 ncgn3 ncgp3 ncgn3 pcgp3 pcgn3 pcgp3 pcgn3 stp3 stn3 sbp3 sbn3 hi lo lo hi vcmo vbn3 vbnc3 vbp3 vbpc3 vdd vss opencore
+xsmp3 stp3 stn3 sbp3 sbn3 vgp3 vgn3 hi lo lo hi vcmi vrin vrefp vrefn vdd vss sampler
+xsrv3 vgp3 vgn3 outp3 outn3 cmo3 vcmi vcmo vbn3 servo
+xldp3 outp3 vss cparasitic c=15f
+xldn3 outn3 vss cparasitic c=15f
+vbk3 cmx3 cmo3 dc 0 ac 1
+ibk3 0 cmo3 dc 0 ac 0
+
+* CMFB LOOP, PHI2 STATE
+xbias4 iref4 vbn4 vbnc4 vbp4 vbpc4 vdd vss bias
+iref4 vdd iref4 10u
+xopen4 vgp4 vgn4 outp4 outn4 cmo4 cmx4 ncgp4 ncgn4 ncgp4 ncgn4 pcgp4 pcgn4 pcgp4 pcgn4 stp4 stn4 sbp4 sbn4 lo hi hi lo vcmo vbn4 vbnc4 vbp4 vbpc4 vdd vss opencore
+xsmp4 stp4 stn4 sbp4 sbn4 vgp4 vgn4 lo hi hi lo vcmi vrin vrefp vrefn vdd vss sampler
+xsrv4 vgp4 vgn4 outp4 outn4 cmo4 vcmi vcmo vbn4 servo
+xldp4 outp4 vss cparasitic c=15f
+xldn4 outn4 vss cparasitic c=15f
+vbk4 cmx4 cmo4 dc 0 ac 1
+ibk4 0 cmo4 dc 0 ac 0
+
+* NMOS BOOSTER LOOPS, DIFFERENTIAL AND COMMON MODE
+* The boosters run in the integrating state, where the folding nodes see the heaviest output load.
+xbias5 iref5 vbn5 vbnc5 vbp5 vbpc5 vdd vss bias
+iref5 vdd iref5 10u
+xopen5 vgp5 vgn5 outp5 outn5 cm5 cm5 ncgp5 ncgn5 bncgp5 bncgn5 pcgp5 pcgn5 pcgp5 pcgn5 stp5 stn5 sbp5 sbn5 lo hi hi lo vcmo vbn5 vbnc5 vbp5 vbpc5 vdd vss opencore
+xsmp5 stp5 stn5 sbp5 sbn5 vgp5 vgn5 lo hi hi lo vcmi vrin vrefp vrefn vdd vss sampler
+xsrv5 vgp5 vgn5 outp5 outn5 cm5 vcmi vcmo vbn5 servo
+xldp5 outp5 vss cparasitic c=15f
+xldn5 outn5 vss cparasitic c=15f
+vbkp5 bncgp5 ncgp5 dc 0 ac 1
+vbkn5 bncgn5 ncgn5 dc 0 ac -1
+ibkp5 0 ncgp5 dc 0 ac 0
+ibkn5 0 ncgn5 dc 0 ac 0
+
+xbias6 iref6 vbn6 vbnc6 vbp6 vbpc6 vdd vss bias
+iref6 vdd iref6 10u
+xopen6 vgp6 vgn6 outp6 outn6 cm6 cm6 ncgp6 ncgn6 bncgp6 bncgn6 pcgp6 pcgn6 pcgp6 pcgn6 stp6 stn6 sbp6 sbn6 lo hi hi lo vcmo vbn6 vbnc6 vbp6 vbpc6 vdd vss opencore
+xsmp6 stp6 stn6 sbp6 sbn6 vgp6 vgn6 lo hi hi lo vcmi vrin vrefp vrefn vdd vss sampler
+xsrv6 vgp6 vgn6 outp6 outn6 cm6 vcmi vcmo vbn6 servo
+xldp6 outp6 vss cparasitic c=15f
+xldn6 outn6 vss cparasitic c=15f
+vbkp6 bncgp6 ncgp6 dc 0 ac 1
+vbkn6 bncgn6 ncgn6 dc 0 ac 1
+ibkp6 0 ncgp6 dc 0 ac 0
+ibkn6 0 ncgn6 dc 0 ac 0
+
+* PMOS BOOSTER LOOPS, DIFFERENTIAL AND COMMON MODE
+xbias7 iref7 vbn7 vbnc7 vbp7 vbpc7 vdd vss bias
+iref7 vdd iref7 10u
+xopen7 vgp7 vgn7 outp7 outn7 cm7 cm7 ncgp7 ncgn7 ncgp7 ncgn7 pcgp7 pcgn7 bpcgp7 bpcgn7 stp7 stn7 sbp7 sbn7 lo hi hi lo vcmo vbn7 vbnc7 vbp7 vbpc7 vdd vss opencore
+xsmp7 stp7 stn7 sbp7 sbn7 vgp7 vgn7 lo hi hi lo vcmi vrin vrefp vrefn vdd vss sampler
+xsrv7 vgp7 vgn7 outp7 outn7 cm7 vcmi vcmo vbn7 servo
+xldp7 outp7 vss cparasitic c=15f
+xldn7 outn7 vss cparasitic c=15f
+vbkp7 bpcgp7 pcgp7 dc 0 ac 1
+vbkn7 bpcgn7 pcgn7 dc 0 ac -1
+ibkp7 0 pcgp7 dc 0 ac 0
+ibkn7 0 pcgn7 dc 0 ac 0
+
+xbias8 iref8 vbn8 vbnc8 vbp8 vbpc8 vdd vss bias
+iref8 vdd iref8 10u
+xopen8 vgp8 vgn8 outp8 outn8 cm8 cm8 ncgp8 ncgn8 ncgp8 ncgn8 pcgp8 pcgn8 bpcgp8 bpcgn8 stp8 stn8 sbp8 sbn8 lo hi hi lo vcmo vbn8 vbnc8 vbp8 vbpc8 vdd vss opencore
+xsmp8 stp8 stn8 sbp8 sbn8 vgp8 vgn8 lo hi hi lo vcmi vrin vrefp vrefn vdd vss sampler
+xsrv8 vgp8 vgn8 outp8 outn8 cm8 vcmi vcmo vbn8 servo
+xldp8 outp8 vss cparasitic c=15f
+xldn8 outn8 vss cparasitic c=15f
+vbkp8 bpcgp8 pcgp8 dc 0 ac 1
+vbkn8 bpcgn8 pcgn8 dc 0 ac 1
+ibkp8 0 pcgp8 dc 0 ac 0
+ibkn8 0 pcgn8 dc 0 ac 0
+
+* START POINT
+* Guesses near the working point help the operating point of eight loops at once.
+.nodeset v(outp2)=0.6 v(outn2)=0.6 v(xcore2.nfp)=0.24 v(xcore2.nfn)=0.24 v(xcore2.pfp)={vdd-0.15} v(xcore2.pfn)={vdd-0.15} v(xcore2.ncgp)=0.64 v(xcore2.ncgn)=0.64 v(xcore2.pcgp)={vdd-0.63} v(xcore2.pcgn)={vdd-0.63}
+.nodeset v(outp1)=0.6 v(outn1)=0.6 v(xcore1.nfp)=0.24 v(xcore1.nfn)=0.24 v(xcore1.pfp)={vdd-0.15} v(xcore1.pfn)={vdd-0.15} v(xcore1.ncgp)=0.64 v(xcore1.ncgn)=0.64 v(xcore1.pcgp)={vdd-0.63} v(xcore1.pcgn)={vdd-0.63}
+.nodeset v(outp3)=0.6 v(outn3)=0.6 v(xopen3.nfp)=0.24 v(xopen3.nfn)=0.24 v(xopen3.pfp)={vdd-0.15} v(xopen3.pfn)={vdd-0.15} v(ncgp3)=0.64 v(ncgn3)=0.64 v(pcgp3)={vdd-0.63} v(pcgn3)={vdd-0.63}
+.nodeset v(outp4)=0.6 v(outn4)=0.6 v(xopen4.nfp)=0.24 v(xopen4.nfn)=0.24 v(xopen4.pfp)={vdd-0.15} v(xopen4.pfn)={vdd-0.15} v(ncgp4)=0.64 v(ncgn4)=0.64 v(pcgp4)={vdd-0.63} v(pcgn4)={vdd-0.63}
+.nodeset v(outp5)=0.6 v(outn5)=0.6 v(xopen5.nfp)=0.24 v(xopen5.nfn)=0.24 v(xopen5.pfp)={vdd-0.15} v(xopen5.pfn)={vdd-0.15} v(ncgp5)=0.64 v(ncgn5)=0.64 v(pcgp5)={vdd-0.63} v(pcgn5)={vdd-0.63}
+.nodeset v(outp6)=0.6 v(outn6)=0.6 v(xopen6.nfp)=0.24 v(xopen6.nfn)=0.24 v(xopen6.pfp)={vdd-0.15} v(xopen6.pfn)={vdd-0.15} v(ncgp6)=0.64 v(ncgn6)=0.64 v(pcgp6)={vdd-0.63} v(pcgn6)={vdd-0.63}
+.nodeset v(outp7)=0.6 v(outn7)=0.6 v(xopen7.nfp)=0.24 v(xopen7.nfn)=0.24 v(xopen7.pfp)={vdd-0.15} v(xopen7.pfn)={vdd-0.15} v(ncgp7)=0.64 v(ncgn7)=0.64 v(pcgp7)={vdd-0.63} v(pcgn7)={vdd-0.63}
+.nodeset v(outp8)=0.6 v(outn8)=0.6 v(xopen8.nfp)=0.24 v(xopen8.nfn)=0.24 v(xopen8.pfp)={vdd-0.15} v(xopen8.pfn)={vdd-0.15} v(ncgp8)=0.64 v(ncgn8)=0.64 v(pcgp8)={vdd-0.63} v(pcgn8)={vdd-0.63}
+
+.control
+* VOLTAGE INJECTION
+ac dec 20 1k 20G
+let tv2 = -v(outp2)/v(fbp2)
+let tv1 = -v(outp1)/v(fbp1)
+let tv3 = -v(cmx3)/v(cmo3)
+let tv4 = -v(cmx4)/v(cmo4)
+let tv5 = -v(bncgp5)/v(ncgp5)
+let tv6 = -v(bncgp6)/v(ncgp6)
+let tv7 = -v(bpcgp7)/v(pcgp7)
+let tv8 = -v(bpcgp8)/v(pcgp8)
+set vplot = $curplot
+
+* CURRENT INJECTION
+alter @vbkp2[acmag] = 0
+alter @vbkn2[acmag] = 0
+alter @vbkp1[acmag] = 0
+alter @vbkn1[acmag] = 0
+alter @vbk3[acmag] = 0
+alter @vbk4[acmag] = 0
+alter @vbkp5[acmag] = 0
+alter @vbkn5[acmag] = 0
+alter @vbkp6[acmag] = 0
+alter @vbkn6[acmag] = 0
+alter @vbkp7[acmag] = 0
+alter @vbkn7[acmag] = 0
+alter @vbkp8[acmag] = 0
+alter @vbkn8[acmag] = 0
+alter @ibkp2[acmag] = 1
+alter @ibkn2[acmag] = -1
+alter @ibkp1[acmag] = 1
+alter @ibkn1[acmag] = -1
+alter @ibk3[acmag] = 1
+alter @ibk4[acmag] = 1
+alter @ibkp5[acmag] = 1
+alter @ibkn5[acmag] = -1
+alter @ibkp6[acmag] = 1
+alter @ibkn6[acmag] = 1
+alter @ibkp7[acmag] = 1
+alter @ibkn7[acmag] = -1
+alter @ibkp8[acmag] = 1
+alter @ibkn8[acmag] = 1
+ac dec 20 1k 20G
+
+* LOOP GAINS
+* Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), with Ti the current into the driving side over the current into the loaded side.
+let ti2 = -i(vbkp2)/(1+i(vbkp2))
+let ti1 = -i(vbkp1)/(1+i(vbkp1))
+let ti3 = -i(vbk3)/(1+i(vbk3))
+let ti4 = -i(vbk4)/(1+i(vbk4))
+let ti5 = -i(vbkp5)/(1+i(vbkp5))
+let ti6 = -i(vbkp6)/(1+i(vbkp6))
+let ti7 = -i(vbkp7)/(1+i(vbkp7))
+let ti8 = -i(vbkp8)/(1+i(vbkp8))
+let t2 = ({$vplot}.tv2*ti2-1)/({$vplot}.tv2+ti2+2)
+let t1 = ({$vplot}.tv1*ti1-1)/({$vplot}.tv1+ti1+2)
+let t3 = ({$vplot}.tv3*ti3-1)/({$vplot}.tv3+ti3+2)
+let t4 = ({$vplot}.tv4*ti4-1)/({$vplot}.tv4+ti4+2)
+let t5 = ({$vplot}.tv5*ti5-1)/({$vplot}.tv5+ti5+2)
+let t6 = ({$vplot}.tv6*ti6-1)/({$vplot}.tv6+ti6+2)
+let t7 = ({$vplot}.tv7*ti7-1)/({$vplot}.tv7+ti7+2)
+let t8 = ({$vplot}.tv8*ti8-1)/({$vplot}.tv8+ti8+2)
+
+* PHASE MARGINS
+* A failed measure leaves the sentinel in place, and its figure is then not printed.
+foreach k 2 1 3 4 5 6 7 8
+  let m$k = mag(t$k)
+  let p$k = 180+cph(t$k)*180/pi
+  let pm$k = -999
+  meas ac pm$k find p$k when m$k=1 fall=1 > /dev/null
+end
+let dc2 = mag(t2[0])
+let dc5 = mag(t5[0])
+echo "loop gains at 1 kHz: integrator $&dc2, NMOS booster $&dc5"
+if pm2 > -999
+  echo "pm_phi2_deg = $&pm2"
+end
+if pm1 > -999
+  echo "pm_phi1_deg = $&pm1"
+end
+if pm3 > -999
+  echo "cm_pm_phi1_deg = $&pm3"
+end
+if pm4 > -999
+  echo "cm_pm_phi2_deg = $&pm4"
+end
+if pm5 > -999
+  echo "boost_n_dm_pm_deg = $&pm5"
+end
+if pm6 > -999
+  echo "boost_n_cm_pm_deg = $&pm6"
+end
+if pm7 > -999
+  echo "boost_p_dm_pm_deg = $&pm7"
+end
+if pm8 > -999
+  echo "boost_p_cm_pm_deg = $&pm8"
+end
+wrdata stability_loops.txt mag(t2) p2 mag(t1) p1 mag(t3) p3 mag(t4) p4 mag(t5) p5 mag(t6) p6 mag(t7) p7 mag(t8) p8
+.endc
+.end

@@ -1,0 +1,36 @@
+.subckt boost_n fp fn cgp cgn vbn vbnc vbp vdd vss
+
+* REFERENCE REPLICA
+* The PMOS source is made stronger than the sink so that the sink sets the current and ref sits at the folding level of the bias.
+XMR1 rtop vbp vdd vdd sg13_lv_pmos w=4u l=0.5u
+XMR2 rtop vbnc ref vss sg13_lv_nmos w=0.66u l=0.5u
+XMR3 ref vbn vss vss sg13_lv_nmos w=0.75u l=1u   ; 2.5 uA
+
+* SIDE P
+* The cascode source follows its gate, so the booster inverts from fp to cgp.
+XTP tp vbp vdd vdd sg13_lv_pmos w=3u l=0.5u   ; 3 uA
+XIP ap fp tp tp sg13_lv_pmos w=2u l=0.13u
+XRP bp ref tp tp sg13_lv_pmos w=2u l=0.13u
+XDAP ap ap vss vss sg13_lv_nmos w=0.5u l=0.5u
+XDBP bp bp vss vss sg13_lv_nmos w=0.5u l=0.5u
+XOAP cp ap vss vss sg13_lv_nmos w=1u l=0.5u
+XOBP cgp bp vss vss sg13_lv_nmos w=1u l=0.5u
+XPCP cp cp vdd vdd sg13_lv_pmos w=3u l=0.5u
+XPOP cgp cp vdd vdd sg13_lv_pmos w=3u l=0.5u
+
+* SIDE N
+XTN tn vbp vdd vdd sg13_lv_pmos w=3u l=0.5u
+XIN an fn tn tn sg13_lv_pmos w=2u l=0.13u
+XRN bn ref tn tn sg13_lv_pmos w=2u l=0.13u
+XDAN an an vss vss sg13_lv_nmos w=0.5u l=0.5u
+XDBN bn bn vss vss sg13_lv_nmos w=0.5u l=0.5u
+XOAN cn an vss vss sg13_lv_nmos w=1u l=0.5u
+XOBN cgn bn vss vss sg13_lv_nmos w=1u l=0.5u
+XPCN cn cn vdd vdd sg13_lv_pmos w=3u l=0.5u
+XPON cgn cn vdd vdd sg13_lv_pmos w=3u l=0.5u
+
+* COMPENSATION
+* The output pole is set well below the mirror poles, which keeps the booster loop damped and the settling tail at ss_cold short.
+XCCP cgp vss cap_cmim w=5.5u l=5.5u
+XCCN cgn vss cap_cmim w=5.5u l=5.5u
+.ends boost_n

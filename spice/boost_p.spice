@@ -1,0 +1,36 @@
+.subckt boost_p fp fn cgp cgn vbp vbpc vbn vdd vss
+
+* REFERENCE REPLICA
+* The NMOS sink is made stronger than the source so that the source sets the current and ref sits at the level of the bias.
+XMR1 ref vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u   ; 2.5 uA
+XMR2 rbot vbpc ref vdd sg13_lv_pmos w=2u l=0.25u
+XMR3 rbot vbn vss vss sg13_lv_nmos w=1.2u l=1u
+
+* SIDE P
+* Short input devices keep their threshold high, so the inputs near vdd leave the diode loads saturated.
+XTP tp vbn vss vss sg13_lv_nmos w=0.9u l=1u   ; 3 uA
+XIP ap fp tp vss sg13_lv_nmos w=1.2u l=0.13u
+XRP bp ref tp vss sg13_lv_nmos w=1.2u l=0.13u
+XDAP ap ap vdd vdd sg13_lv_pmos w=1.6u l=0.5u
+XDBP bp bp vdd vdd sg13_lv_pmos w=1.6u l=0.5u
+XOAP cp ap vdd vdd sg13_lv_pmos w=3.2u l=0.5u
+XOBP cgp bp vdd vdd sg13_lv_pmos w=3.2u l=0.5u
+XNCP cp cp vss vss sg13_lv_nmos w=1u l=0.5u
+XNOP cgp cp vss vss sg13_lv_nmos w=1u l=0.5u
+
+* SIDE N
+XTN tn vbn vss vss sg13_lv_nmos w=0.9u l=1u
+XIN an fn tn vss sg13_lv_nmos w=1.2u l=0.13u
+XRN bn ref tn vss sg13_lv_nmos w=1.2u l=0.13u
+XDAN an an vdd vdd sg13_lv_pmos w=1.6u l=0.5u
+XDBN bn bn vdd vdd sg13_lv_pmos w=1.6u l=0.5u
+XOAN cn an vdd vdd sg13_lv_pmos w=3.2u l=0.5u
+XOBN cgn bn vdd vdd sg13_lv_pmos w=3.2u l=0.5u
+XNCN cn cn vss vss sg13_lv_nmos w=1u l=0.5u
+XNON cgn cn vss vss sg13_lv_nmos w=1u l=0.5u
+
+* COMPENSATION
+* The output pole is set well below the mirror poles, which keeps the booster loop damped and the settling tail at ss_cold short.
+XCCP cgp vss cap_cmim w=5.5u l=5.5u
+XCCN cgn vss cap_cmim w=5.5u l=5.5u
+.ends boost_p

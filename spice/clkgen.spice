@@ -1,0 +1,37 @@
+.subckt clkgen clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss
+
+* INPUT
+* clk reaches the phase 2 gate one delay cell late, so phi2 holds on past the
+* clk rise and the integration window gains what the gap delays take from it.
+Xinb clkb clk vdd vss sg13g2_inv_1
+Xskew clkd clk vdd vss sg13g2_dlygate4sd3_1   $ window 6.96 ns at tt, schematic
+
+* NON-OVERLAP LATCH
+* Each NOR waits for the other phase's delayed (last-off) output plus one delay
+* cell, which sets the non-overlap gap.
+Xnor1 set1 clkb fb2 vdd vss sg13g2_nor2_1
+Xnor2 set2 clkd fb1 vdd vss sg13g2_nor2_1
+Xgap1 fb1 phi1d vdd vss sg13g2_dlygate4sd3_1   $ gap 0.43 ns at ff_hot, schematic
+Xgap2 fb2 phi2d vdd vss sg13g2_dlygate4sd3_1
+
+* PHASE 1
+Xa1 a1 set1 vdd vss sg13g2_inv_1
+Xt1 t1 a1 vdd vss sg13g2_inv_1
+Xphi1 phi1 a1 vdd vss sg13g2_inv_4   $ an inv_2 slows the fall and eats the top-plate lead
+Xphi1b phi1b t1 vdd vss sg13g2_inv_2
+Xlead1 e1 t1 vdd vss sg13g2_dlygate4sd2_1   $ lead 0.24 ns at ff_hot, schematic
+Xf1 f1 e1 vdd vss sg13g2_inv_1
+Xphi1db phi1db e1 vdd vss sg13g2_inv_4   $ four 4u PMOS gates
+Xphi1d phi1d f1 vdd vss sg13g2_inv_4
+
+* PHASE 2
+Xa2 a2 set2 vdd vss sg13g2_inv_1
+Xt2 t2 a2 vdd vss sg13g2_inv_1
+Xphi2 phi2 a2 vdd vss sg13g2_inv_4
+Xphi2b phi2b t2 vdd vss sg13g2_inv_2
+Xlead2 e2 t2 vdd vss sg13g2_dlygate4sd2_1
+Xf2 f2 e2 vdd vss sg13g2_inv_1
+Xphi2db phi2db e2 vdd vss sg13g2_inv_2
+Xphi2d phi2d f2 vdd vss sg13g2_inv_2
+
+.ends

@@ -1,0 +1,31 @@
+.subckt cmfb outp outn cmc vcmo vbn phi1 phi1b phi2 phi2b vdd vss
+
+* SENSE CAPACITORS
+XCCP outp cmc cap_cmim w=3u l=3u
+XCCN outn cmc cap_cmim w=3u l=3u
+
+* REFRESH CAPACITORS
+* Cr is refreshed in phi2 and joins the outputs in phi1, so the integrating phase sees Cc alone.
+XCRP rtp rbp cap_cmim w=2u l=2u
+XCRN rtn rbn cap_cmim w=2u l=2u
+
+* PHI2 REFRESH SWITCHES
+XS1N rtp phi2 vcmo vss sg13_lv_nmos w=0.5u l=0.13u
+XS1P rtp phi2b vcmo vdd sg13_lv_pmos w=1u l=0.13u
+XS2N rbp phi2 vbn vss sg13_lv_nmos w=0.5u l=0.13u
+XS2P rbp phi2b vbn vdd sg13_lv_pmos w=1u l=0.13u
+XS3N rtn phi2 vcmo vss sg13_lv_nmos w=0.5u l=0.13u
+XS3P rtn phi2b vcmo vdd sg13_lv_pmos w=1u l=0.13u
+XS4N rbn phi2 vbn vss sg13_lv_nmos w=0.5u l=0.13u
+XS4P rbn phi2b vbn vdd sg13_lv_pmos w=1u l=0.13u
+
+* PHI1 SHARING SWITCHES
+XS5N rtp phi1 outp vss sg13_lv_nmos w=0.5u l=0.13u
+XS5P rtp phi1b outp vdd sg13_lv_pmos w=1u l=0.13u
+XS6N rbp phi1 cmc vss sg13_lv_nmos w=0.5u l=0.13u
+XS6P rbp phi1b cmc vdd sg13_lv_pmos w=1u l=0.13u
+XS7N rtn phi1 outn vss sg13_lv_nmos w=0.5u l=0.13u
+XS7P rtn phi1b outn vdd sg13_lv_pmos w=1u l=0.13u
+XS8N rbn phi1 cmc vss sg13_lv_nmos w=0.5u l=0.13u
+XS8P rbn phi1b cmc vdd sg13_lv_pmos w=1u l=0.13u
+.ends cmfb

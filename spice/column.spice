@@ -1,0 +1,67 @@
+* TRANSMISSION GATE
+* At 0.49 V on 1.08 V both halves are near off, so ss_cold at -20 C sets the width (2u/4u left 1.9% settling error)
+.subckt column_tgate a b on onb vdd vss
+XMN a on b vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMP a onb b vdd sg13_lv_pmos w=12u l=0.13u ng=3
+.ends column_tgate
+
+.subckt column vpix vrin vcallo vcalhi vrefp vrefn vcmi vcmo iref clk rst cal calsel d db vdd vss
+
+* CELLS
+xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss clkgen
+xbias iref vbn vbnc vbp vbpc vdd vss bias
+xcore vgp vgn outp outn outp outn stp stn sbp sbn phi1 phi1b phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss core
+xcmp outp outn phi1 d db vdd vss comparator
+
+* INPUT MUX
+* static during a conversion, so series resistance only adds to the sampling time constant
+xicalb calb cal vdd vss sg13g2_inv_1
+xicselb calselb calsel vdd vss sg13g2_inv_1
+xnlo sello_b cal calselb vdd vss sg13g2_nand2_1
+xnhi selhi_b cal calsel vdd vss sg13g2_nand2_1
+xilo sello sello_b vdd vss sg13g2_inv_1
+xihi selhi selhi_b vdd vss sg13g2_inv_1
+xipix calb_b calb vdd vss sg13g2_inv_1
+xtpix vpix vinp calb calb_b vdd vss column_tgate
+xtlo vcallo vinp sello sello_b vdd vss column_tgate
+xthi vcalhi vinp selhi selhi_b vdd vss column_tgate
+
+* SAMPLING, BOTTOM PLATES ON PHI1D
+xtsp vinp sbp phi1d phi1db vdd vss column_tgate
+xtsn vrin sbn phi1d phi1db vdd vss column_tgate
+
+* TOP PLATES
+* vcmi is 0.25 V and the OTA inputs sit near 0.15 to 0.35 V, so NMOS alone has 0.7 V of overdrive
+XMT1P stp phi1 vcmi vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMT1N stn phi1 vcmi vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMT2P stp phi2 vgp vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMT2N stn phi2 vgn vss sg13_lv_nmos w=2u l=0.13u ng=2
+
+* DAC SELECT ON PHI2D
+* d is set at the start of phi1 and holds through phi2, so the gated selects cannot glitch
+xndh dach_b d phi2d vdd vss sg13g2_nand2_1
+xndl dacl_b db phi2d vdd vss sg13g2_nand2_1
+xidh dach dach_b vdd vss sg13g2_inv_1
+xidl dacl dacl_b vdd vss sg13g2_inv_1
+xtdph vrefp sbp dach dach_b vdd vss column_tgate
+xtdpl vrefn sbp dacl dacl_b vdd vss column_tgate
+xtdnh vrefn sbn dach dach_b vdd vss column_tgate
+xtdnl vrefp sbn dacl dacl_b vdd vss column_tgate
+
+* RESET
+* Ci loses its differential charge with the outputs shorted, while the inputs stay at vcmi
+xirb rstb rst vdd vss sg13g2_inv_1
+XMRP vgp rst vcmi vss sg13_lv_nmos w=1u l=0.13u
+XMRN vgn rst vcmi vss sg13_lv_nmos w=1u l=0.13u
+xtro outp outn rst rstb vdd vss column_tgate
+
+* WIRE LOADS
+xcw1 sbp vss cparasitic c=3f
+xcw2 sbn vss cparasitic c=3f
+xcw3 vinp vss cparasitic c=5f
+xcw4 stp vss cparasitic c=2f
+xcw5 stn vss cparasitic c=2f
+xcw6 d vss cparasitic c=3f
+xcw7 db vss cparasitic c=3f
+
+.ends column

@@ -1,0 +1,67 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_post(script, tmp_path, log):
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "python" / script)],
+        cwd=ROOT,
+        env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+        capture_output=True,
+        text=True,
+    )
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+STABILITY = """pm_phi2_deg = {a}
+pm_phi1_deg = {b}
+cm_pm_phi1_deg = {b}
+cm_pm_phi2_deg = {a}
+boost_n_dm_pm_deg = {a}
+boost_n_cm_pm_deg = {b}
+boost_p_dm_pm_deg = {b}
+boost_p_cm_pm_deg = {a}
+"""
+
+
+@pytest.mark.parametrize("a, b", [(61.5, 48.25), (48.25, 61.5)])
+def test_stability_takes_the_worse_phase(tmp_path, a, b):
+    code, figures = run_post("stability_post.py", tmp_path, STABILITY.format(a=a, b=b))
+    assert code == 0
+    for name in ("pm_deg", "cm_pm_deg", "boost_n_pm_deg", "boost_p_pm_deg"):
+        assert figures[name] == pytest.approx(48.25)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.31, 0.07), (0.07, 0.31)])
+def test_settle_takes_the_worse_sign(tmp_path, rise, fall):
+    log = f"error_rise_pct = {rise}\nerror_fall_pct = {fall}\n"
+    code, figures = run_post("settle_post.py", tmp_path, log)
+    assert code == 0
+    assert figures == {"error_pct": pytest.approx(0.31)}
+
+
+def test_missing_phase_fails(tmp_path):
+    log = STABILITY.format(a=60, b=50).replace("pm_phi1_deg = 50\n", "")
+    code, figures = run_post("stability_post.py", tmp_path, log)
+    assert code != 0
+
+
+def test_garbled_figure_fails(tmp_path):
+    code, _ = run_post("settle_post.py", tmp_path, "error_rise_pct = 0.1\nerror_fall_pct = nan\n")
+    assert code != 0
+
+
+def test_missing_log_fails(tmp_path):
+    code, _ = run_post("settle_post.py", tmp_path, None)
+    assert code != 0
