@@ -1,6 +1,7 @@
-clkgen testbench with the column's switch-gate loads
+Dercol clkgen: phase gaps and window with the column's switch-gate loads
 
 * SUPPLIES
+* the loads and the clock driver have their own supplies, left out of supply_uw
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
 Vsrc vsrc 0 {vdd}
@@ -11,72 +12,9 @@ Xdrive clk clksrc vsrc 0 sg13g2_inv_1
 
 Xdut clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clkgen
 
-* PHI1 LOAD
-XL1a 0 phi1 0 0 sg13_lv_nmos w=2u l=0.13u
-XL1b 0 phi1 0 0 sg13_lv_nmos w=2u l=0.13u
-XL1c 0 phi1 0 0 sg13_lv_nmos w=1u l=0.13u
-XL1d 0 phi1 0 0 sg13_lv_nmos w=1u l=0.13u
-XL1e 0 phi1 0 0 sg13_lv_nmos w=1u l=0.13u
-XL1f 0 phi1 0 0 sg13_lv_nmos w=1u l=0.13u
-XL1g 0 phi1 0 0 sg13_lv_nmos w=2u l=0.13u   $ comparator tail
-XL1h vload phi1 vload vload sg13_lv_pmos w=0.5u l=0.13u   $ comparator reset
-XL1i vload phi1 vload vload sg13_lv_pmos w=0.5u l=0.13u
-XL1j vload phi1 vload vload sg13_lv_pmos w=0.5u l=0.13u
-XL1k vload phi1 vload vload sg13_lv_pmos w=0.5u l=0.13u
-Xcw1 phi1 0 cparasitic c=10f
-
-* PHI1B LOAD
-XL1ba vload phi1b vload vload sg13_lv_pmos w=2u l=0.13u
-XL1bb vload phi1b vload vload sg13_lv_pmos w=2u l=0.13u
-XL1bc vload phi1b vload vload sg13_lv_pmos w=2u l=0.13u
-XL1bd vload phi1b vload vload sg13_lv_pmos w=2u l=0.13u
-Xcw1b phi1b 0 cparasitic c=10f
-
-* PHI1D AND PHI1DB LOAD
-XL1da 0 phi1d 0 0 sg13_lv_nmos w=2u l=0.13u
-XL1db 0 phi1d 0 0 sg13_lv_nmos w=2u l=0.13u
-XL1dc 0 phi1d 0 0 sg13_lv_nmos w=2u l=0.13u
-XL1dd 0 phi1d 0 0 sg13_lv_nmos w=2u l=0.13u
-Xcw1d phi1d 0 cparasitic c=10f
-XL1dba vload phi1db vload vload sg13_lv_pmos w=4u l=0.13u
-XL1dbb vload phi1db vload vload sg13_lv_pmos w=4u l=0.13u
-XL1dbc vload phi1db vload vload sg13_lv_pmos w=4u l=0.13u
-XL1dbd vload phi1db vload vload sg13_lv_pmos w=4u l=0.13u
-Xcw1db phi1db 0 cparasitic c=10f
-
-* PHI2 LOAD
-XL2a 0 phi2 0 0 sg13_lv_nmos w=2u l=0.13u
-XL2b 0 phi2 0 0 sg13_lv_nmos w=2u l=0.13u
-XL2c 0 phi2 0 0 sg13_lv_nmos w=1u l=0.13u
-XL2d 0 phi2 0 0 sg13_lv_nmos w=1u l=0.13u
-XL2e 0 phi2 0 0 sg13_lv_nmos w=1u l=0.13u
-XL2f 0 phi2 0 0 sg13_lv_nmos w=1u l=0.13u
-Xcw2 phi2 0 cparasitic c=10f
-
-* PHI2B LOAD
-XL2ba vload phi2b vload vload sg13_lv_pmos w=2u l=0.13u
-XL2bb vload phi2b vload vload sg13_lv_pmos w=2u l=0.13u
-XL2bc vload phi2b vload vload sg13_lv_pmos w=2u l=0.13u
-XL2bd vload phi2b vload vload sg13_lv_pmos w=2u l=0.13u
-Xcw2b phi2b 0 cparasitic c=10f
-
-* PHI2D AND PHI2DB LOAD
-* Four DAC select gate inputs on phi2d and two reset gate inputs on phi2db, each
-* an inverter-sized pair like the kit's nand2_1 input.
-XL2dna 0 phi2d 0 0 sg13_lv_nmos w=0.74u l=0.13u
-XL2dnb 0 phi2d 0 0 sg13_lv_nmos w=0.74u l=0.13u
-XL2dnc 0 phi2d 0 0 sg13_lv_nmos w=0.74u l=0.13u
-XL2dnd 0 phi2d 0 0 sg13_lv_nmos w=0.74u l=0.13u
-XL2dpa vload phi2d vload vload sg13_lv_pmos w=1.12u l=0.13u
-XL2dpb vload phi2d vload vload sg13_lv_pmos w=1.12u l=0.13u
-XL2dpc vload phi2d vload vload sg13_lv_pmos w=1.12u l=0.13u
-XL2dpd vload phi2d vload vload sg13_lv_pmos w=1.12u l=0.13u
-Xcw2d phi2d 0 cparasitic c=10f
-XL2dbna 0 phi2db 0 0 sg13_lv_nmos w=0.74u l=0.13u
-XL2dbnb 0 phi2db 0 0 sg13_lv_nmos w=0.74u l=0.13u
-XL2dbpa vload phi2db vload vload sg13_lv_pmos w=1.12u l=0.13u
-XL2dbpb vload phi2db vload vload sg13_lv_pmos w=1.12u l=0.13u
-Xcw2db phi2db 0 cparasitic c=10f
+* LOADS
+.include benches/phase_loads.inc
+xload phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vload 0 phase_loads
 
 .control
 set num_threads=1

@@ -30,7 +30,7 @@ rpixf pixf_s pixf 5k
 cpixf pixf 0 1.5p
 
 * PHASES
-* phi2 opens at 1.55 ns (edge midpoint) and is then held, so the window closes at 8.55 ns and the tail is watched to 48.55 ns. The bottom-plate phases lag by 0.2 ns.
+* phi2 opens at 1.55 ns (edge midpoint) and is then held, and the tail is watched to 48.55 ns. The bottom-plate phases lag by 0.2 ns.
 vp1 p1raw 0 pwl(0 0 1.0n 0 1.1n {vdd})
 vp1d p1draw 0 pwl(0 0 1.2n 0 1.3n {vdd})
 vp2 p2raw 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)
@@ -43,6 +43,17 @@ xip2 phi2 p2raw vdd vss sg13g2_inv_4
 xip2b phi2b phi2 vdd vss sg13g2_inv_4
 xip2d phi2d p2draw vdd vss sg13g2_inv_4
 xip2db phi2db phi2d vdd vss sg13g2_inv_4
+
+* COLUMN WINDOW
+* The error is read from the instant the column's phi2 would close. That window is measured here, at this corner, on
+* a clkgen with the column's phase loads, because it is 0.3 ns shorter at ss_cold than at tt.
+.include benches/phase_loads.inc
+* Its supply ramps up in the first 0.5 ns, since the operating point at ss_cold failed with its latch powered.
+vddw vddw 0 pwl(0 0 0.5n {vdd})
+vclkw clkw_s 0 pulse({vdd} 0 1n 100p 100p 7.4n 15n)
+xclkw clkw clkw_s vddw vss sg13g2_inv_1
+xcgw clkw w1 w1b w1d w1db w2 w2b w2d w2db vddw vss clkgen
+xldw w1 w1b w1d w1db w2 w2b w2d w2db vddw vss phase_loads
 
 * COLUMN SWITCHES
 .subckt topswitch a b g vss
@@ -103,10 +114,18 @@ xldnf outnf vss cparasitic c=15f
 .nodeset v(outpr)=0.6 v(outnr)=0.6 v(outpf)=0.6 v(outnf)=0.6
 
 .control
-save outpr outnr outpf outnf xcorer.ncgp xcorer.ncgn xcoref.ncgp xcoref.ncgn
+save vdd w2 outpr outnr outpf outnf xcorer.ncgp xcorer.ncgn xcoref.ncgp xcoref.ncgn
 save @n.xcorer.xota.xmn1.nsg13_lv_nmos[ids] @n.xcorer.xota.xmn2.nsg13_lv_nmos[ids]
 save @n.xcoref.xota.xmn1.nsg13_lv_nmos[ids] @n.xcoref.xota.xmn2.nsg13_lv_nmos[ids]
 tran 5p 48.6n 0 5p
+
+* WINDOW OF THE SECOND CLOCK
+let th = 0.5*v(vdd)[0]
+meas tran w2on when v(w2)=th rise=1 td=20n > /dev/null
+meas tran w2off when v(w2)=th fall=1 td=26n > /dev/null
+let window = w2off - w2on
+let close = 1.55e-9 + window
+let window_ns = 1e9*window
 
 * SETTLING ERRORS
 * Both are taken against the mean over the last nanosecond, from the close of the window on.
@@ -118,8 +137,8 @@ meas tran finalr avg vodr from=47.55n to=48.55n > /dev/null
 meas tran finalf avg vodf from=47.55n to=48.55n > /dev/null
 let devr = abs(vodr-finalr)
 let devf = abs(vodf-finalf)
-meas tran worstr max devr from=8.55n to=48.55n > /dev/null
-meas tran worstf max devf from=8.55n to=48.55n > /dev/null
+meas tran worstr max devr from=$&close to=48.55n > /dev/null
+meas tran worstf max devf from=$&close to=48.55n > /dev/null
 let rise = 100*worstr/abs(finalr-startr)
 let fall = 100*worstf/abs(finalf-startf)
 let stepr = 1e3*(finalr-startr)
@@ -128,27 +147,28 @@ echo "steps in mV: rising $&stepr, falling $&stepf"
 
 * CASCODE CURRENT AND BOOSTER SWING IN PHI2
 let icas = @n.xcorer.xota.xmn1.nsg13_lv_nmos[ids]
-meas tran icas1 min icas from=1.55n to=8.55n > /dev/null
+meas tran icas1 min icas from=1.55n to=$&close > /dev/null
 let icas = @n.xcorer.xota.xmn2.nsg13_lv_nmos[ids]
-meas tran icas2 min icas from=1.55n to=8.55n > /dev/null
+meas tran icas2 min icas from=1.55n to=$&close > /dev/null
 let icas = @n.xcoref.xota.xmn1.nsg13_lv_nmos[ids]
-meas tran icas3 min icas from=1.55n to=8.55n > /dev/null
+meas tran icas3 min icas from=1.55n to=$&close > /dev/null
 let icas = @n.xcoref.xota.xmn2.nsg13_lv_nmos[ids]
-meas tran icas4 min icas from=1.55n to=8.55n > /dev/null
+meas tran icas4 min icas from=1.55n to=$&close > /dev/null
 compose icas_all values icas1 icas2 icas3 icas4
 let casmin = 1e6*vecmin(icas_all)
 
-meas tran bmax1 max v(xcorer.ncgp) from=1.55n to=8.55n > /dev/null
-meas tran bmin1 min v(xcorer.ncgp) from=1.55n to=8.55n > /dev/null
-meas tran bmax2 max v(xcorer.ncgn) from=1.55n to=8.55n > /dev/null
-meas tran bmin2 min v(xcorer.ncgn) from=1.55n to=8.55n > /dev/null
-meas tran bmax3 max v(xcoref.ncgp) from=1.55n to=8.55n > /dev/null
-meas tran bmin3 min v(xcoref.ncgp) from=1.55n to=8.55n > /dev/null
-meas tran bmax4 max v(xcoref.ncgn) from=1.55n to=8.55n > /dev/null
-meas tran bmin4 min v(xcoref.ncgn) from=1.55n to=8.55n > /dev/null
+meas tran bmax1 max v(xcorer.ncgp) from=1.55n to=$&close > /dev/null
+meas tran bmin1 min v(xcorer.ncgp) from=1.55n to=$&close > /dev/null
+meas tran bmax2 max v(xcorer.ncgn) from=1.55n to=$&close > /dev/null
+meas tran bmin2 min v(xcorer.ncgn) from=1.55n to=$&close > /dev/null
+meas tran bmax3 max v(xcoref.ncgp) from=1.55n to=$&close > /dev/null
+meas tran bmin3 min v(xcoref.ncgp) from=1.55n to=$&close > /dev/null
+meas tran bmax4 max v(xcoref.ncgn) from=1.55n to=$&close > /dev/null
+meas tran bmin4 min v(xcoref.ncgn) from=1.55n to=$&close > /dev/null
 compose swings values bmax1-bmin1 bmax2-bmin2 bmax3-bmin3 bmax4-bmin4
 let swing = 1e3*vecmax(swings)
 
+echo "window_ns = $&window_ns"
 echo "error_rise_pct = $&rise"
 echo "error_fall_pct = $&fall"
 echo "cascode_min_ua = $&casmin"

@@ -1,0 +1,57 @@
+* PHASE LOADS OF THE COLUMN
+* Every switch gate that clkgen drives in column.spice, core and the comparator, with 10 fF of wire on each phase.
+.subckt phase_loads phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss
+
+* PHI1
+XT1P vss phi1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XT1N vss phi1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XC1A vss phi1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XC1B vss phi1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XC1C vss phi1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XC1D vss phi1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XK1T vss phi1 vss vss sg13_lv_nmos w=2u l=0.13u
+XK1A vdd phi1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XK1B vdd phi1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XK1C vdd phi1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XK1D vdd phi1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xw1 phi1 vss cparasitic c=10f
+
+* PHI1B
+XC1BA vdd phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XC1BB vdd phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XC1BC vdd phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XC1BD vdd phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xw1b phi1b vss cparasitic c=10f
+
+* PHI1D AND PHI1DB
+XS1P vss phi1d vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+XS1N vss phi1d vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+xw1d phi1d vss cparasitic c=10f
+XS1PB vdd phi1db vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3
+XS1NB vdd phi1db vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xw1db phi1db vss cparasitic c=10f
+
+* PHI2
+XT2P vss phi2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XT2N vss phi2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XC2A vss phi2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XC2B vss phi2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XC2C vss phi2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XC2D vss phi2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xw2 phi2 vss cparasitic c=10f
+
+* PHI2B
+XC2BA vdd phi2b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XC2BB vdd phi2b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XC2BC vdd phi2b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XC2BD vdd phi2b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xw2b phi2b vss cparasitic c=10f
+
+* PHI2D AND PHI2DB
+* phi2d gates the two DAC selects, and phi2db drives only its wire
+xd2a dach_b vdd phi2d vdd vss sg13g2_nand2_1
+xd2b dacl_b vdd phi2d vdd vss sg13g2_nand2_1
+xw2d phi2d vss cparasitic c=10f
+xw2db phi2db vss cparasitic c=10f
+
+.ends phase_loads
