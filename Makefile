@@ -1,7 +1,7 @@
 SIGNOFF_CONFIG := signoff/dercol.toml
 CORNER ?= tt
 
-.PHONY: all rtl cosim test convert sim signoff clean
+.PHONY: all rtl cosim test convert sim signoff plots clean
 
 all: rtl
 
@@ -52,3 +52,8 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+# DATASHEET PLOTS
+# From the last full sign-off run in build/signoff/dercol.
+plots:
+	python3 python/plots.py build/signoff/dercol

@@ -43,3 +43,8 @@ xiclk clk clk_s vddb 0 sg13g2_inv_1
 xirst rst rst_s vddb 0 sg13g2_inv_1
 xical cal cal_s vddb 0 sg13g2_inv_1
 xicalsel calsel calsel_s vddb 0 sg13g2_inv_1
+
+* OPERATING POINT
+* clk starts low, so phi2 is on. Without these guesses for the clkgen latch the operating point failed at ss_cold.
+.nodeset v(xcol.phi1)=0 v(xcol.phi1d)=0 v(xcol.phi1b)={vdd} v(xcol.phi1db)={vdd}
+.nodeset v(xcol.phi2)={vdd} v(xcol.phi2d)={vdd} v(xcol.phi2b)=0 v(xcol.phi2db)=0

@@ -1,4 +1,4 @@
-comparator testbench: trip points, hysteresis, delay, kickback and supply
+Dercol comparator: trip points, hysteresis, delay, kickback and supply
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

@@ -3,6 +3,26 @@
 Each entry is a failure met while the column was built, with its cause and the fix. Figures are from schematic runs
 of the named bench.
 
+## OTA, boosters and bias
+
+- **Bias operating point above the supply.** The first bias generator tied vbn to iref through a kit resistor, and the
+  gain bench's operating point put vbn at 1.95 V at tt. The generator was rebuilt with iref into a plain diode and vbn
+  from its own wide-swing branch. Which part of the old circuit caused the bad solution was not isolated.
+- **NMOS booster in positive feedback.** The gain bench gave 6 to 13 dB at tt with boost_n at the rail. The cascode
+  source follows its gate, so a non-inverting booster closes a positive loop. Swapping the booster's mirror outputs
+  gave 74.1 dB.
+- **Booster phase margin.** The stability bench gave 18 and 10 degrees for boost_n and boost_p, because L = 1 um
+  mirrors put their poles near the crossover. L = 0.5 um mirrors and a cap_cmim load on each booster output gave
+  52 and 54 degrees at tt.
+- **Slow bottom-plate switches.** With 2u/4u transmission gates the settle bench left 0.78% (later 1.9% with the
+  final core) at ss_cold and -20 C, because at 0.49 V on 1.08 V both devices are near threshold. The column's gates
+  are now 6u/12u with three fingers.
+- **Gain at ss_cold and 85 C.** 64.6 dB, because the NMOS folding level rose with temperature through a triode device
+  in the bias. Resizing two bias devices gave 67.9 dB.
+- **Output common mode off centre.** At the 9u/1u width of the mirror ratio, the NMOS sinks ran about 3 uA strong and
+  the gain bench's operating point put the output common mode 8 to 24 mV below vcmo over the corners (startup bench,
+  21 mV at tt against 20 mV). Sinks of 8.1u bring it to within -9 to +7 mV and the startup figure at tt to 1.0 mV.
+
 ## Clock generator
 
 - **Non-overlap gaps too short.** The clkgen bench gave 0.17 ns at tt and 0.12 ns at ff_hot against 0.3 ns, because
@@ -30,6 +50,17 @@ of the named bench.
   ifnone path. The build cuts the sg13g2_lgcp_1 module out into build/rtl/ and compiles it with sg13g2_udp.v.
 
 ## Column benches
+
+- **Operating point at ss_cold.** The function deck's operating point failed at ss_cold (gmin and source stepping,
+  then the transient operating point), with every node of the clkgen latch at nan. Guesses for the phases, with clk
+  low and so phi2 on, let it converge.
+- **Settle bench diverged.** The first settle bench held the floating inputs and cmc with 1 TH inductor servos, and
+  its nodes jumped to -125 V at the first time step. It now clears the integrator as the column does (inputs to
+  vcmi, outputs shorted) and presets cmc during that reset.
+- **Settle window taken from the plan.** The settle bench first read the error at a fixed 7.0 ns window, while the
+  column's clkgen gives 6.63 ns at ss_cold. The bench now measures the window on its own clkgen with the column's
+  phase loads. Its clkgen is powered by a 0.5 ns supply ramp, because its latch again stopped the operating point at
+  ss_cold.
 
 - **Column transient too slow.** The first 128-cycle function run at tt took 9.9 CPU-minutes at reltol 1e-4, against
   6 minutes planned. The column decks set reltol 1e-3 and a 50 ps bound on the time step. At tt and vin = 0.01 V the
