@@ -102,5 +102,7 @@ built yet, the entry names the part that will carry it, and signoff/pending list
      - serious
      - DAC levels 0.71 and 0.49 V (+-0.22 V), decode with 0.22 V, input full scale still +-0.2 V. The integrator state
        stays within about +-0.28 V, inside the +-0.3 V gain range.
-     - function bench (decode at 0.22 V); the fpn residual at both ends of full scale is for the fpn command, not
+     - tests/test_dac_range.py, an ideal incremental modulator with the bus kick and +-5 mV of offset, trimmed at the
+       calibration levels: 1.27% of full scale at +-0.2 V with DAC levels of +-0.2 V, 0.002% with +-0.22 V; the
+       function bench decodes at 0.22 V; the fpn residual at both ends of full scale is for the fpn command, not
        built yet
