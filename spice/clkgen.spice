@@ -1,10 +1,14 @@
 .subckt clkgen clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss
 
 * INPUT
-* clk reaches the phase 2 gate one delay cell late, so phi2 holds on past the
+* clk reaches the phase 2 gate two delay cells late, so phi2 holds on past the
 * clk rise and the integration window gains what the gap delays take from it.
+* Xskew2 stretches more at ss_cold than at ff_hot, so it lengthens the short ss_cold
+* window most. It also delays phi1, and at ss_cold the comparator decision then lands
+* 3.44 ns after the clk rise, against 3.5 ns allowed by the falling-edge register (schematic).
 Xinb clkb clk vdd vss sg13g2_inv_1
-Xskew clkd clk vdd vss sg13g2_dlygate4sd3_1   $ window 6.96 ns at tt, schematic
+Xskew clks clk vdd vss sg13g2_dlygate4sd3_1
+Xskew2 clkd clks vdd vss sg13g2_dlygate4sd1_1   $ window 6.81 ns at ss_cold, 7.18 at ff_hot, schematic
 
 * NON-OVERLAP LATCH
 * Each NOR waits for the other phase's delayed (last-off) output plus one delay
