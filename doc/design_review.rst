@@ -68,23 +68,29 @@ built yet, the entry names the part that will carry it, and signoff/pending list
      - The holding-phase loop crosses over near 600 MHz, twice the integrating phase, but the booster window was set
        against phi2 only.
      - minor
-     - Booster unity-gain frequency set against the phi1 crossover, and the phase margin row takes the worse phase.
-     - stability bench, pm_phi1_deg and pm_phi2_deg, worst picked by python/stability_post.py
+     - The phase margin row takes the worse phase. The booster placement is not met as written: the boosters cross
+       over at 80 to 112 MHz, below the main loop's 200 to 280 MHz, because their mirror poles (200 to 350 MHz) keep
+       them from reaching 600 MHz, and faster boosters made settling worse. The settle bench shows the cost, an
+       overshoot that decays within the window and no slow tail after it.
+     - stability bench, pm_phi1_deg and pm_phi2_deg, worst picked by python/stability_post.py; settle bench
    * - R10
      - Bottom-plate phases only 0.1 ns apart, so the vpix and vref switches could conduct together.
      - minor
      - At least 0.3 ns between the two phase families, and top-plate phases fall 0.2 ns before bottom-plate phases.
-     - clkgen bench, gap_12_ns, gap_21_ns, top_lead_1_ns, top_lead_2_ns
+     - clkgen bench with the column's phase loads, rows clkgen_gap_12, clkgen_gap_21, clkgen_lead_1, clkgen_lead_2
+       and clkgen_window
    * - R11
      - The column integrates for about 7.0 ns, but the settling row read the error at 7.5 ns.
      - minor
-     - The settling error is read from the instant the integration window closes.
-     - settle bench
+     - The settling error is read from the instant the integration window closes, measured in the settle bench on
+       a clkgen with the column's phase loads at the same corner.
+     - settle bench, window_ns and error_pct
    * - R12
      - With 50 mV of offset and 0.1 V of hysteresis the integrator state reaches the whole +-0.3 V gain range.
      - minor
      - Comparator hysteresis at most 20 mV.
-     - comparator bench, hysteresis_mv and offset_mv; the model's peak-state run is not built yet
+     - comparator bench, rows comparator_hysteresis and comparator_offset (3 sigma of 30 mismatch samples at tt);
+       the model's peak-state run is not built yet
    * - R13
      - A calibration level at a bit density of exactly 1/5 sits in a dead zone of a leaky integrator.
      - minor

@@ -19,6 +19,18 @@ of the named bench.
   are now 6u/12u with three fingers.
 - **Gain at ss_cold and 85 C.** 64.6 dB, because the NMOS folding level rose with temperature through a triode device
   in the bias. Resizing two bias devices gave 67.9 dB.
+- **Slow bias start-up at ss_cold.** The startup bench read 166 mV of output common-mode error at ss_cold at the
+  first conversion, 300 ns after the supply ramp. The bias generator's cascode gates closed three loops that can sit
+  at zero current, and a 0.15u/10u PMOS leak into vbnc was its only way out, so vbn took about 450 ns to come up. A
+  stronger leak (0.5u/1u) still left 32 mV. The PMOS and cascode branches now mirror the input diode directly and
+  take their gates only from branches above them, so there is no zero-current state; vbn reaches 90% 138 ns after the
+  ramp and the startup figure at ss_cold is 12.7 mV.
+- **Settling at ss_cold and 85 C.** With the window measured on the column's clkgen (6.63 ns at ss_cold) the settle
+  bench gave 0.214% against 0.2%. The step overshoots by 0.5% near 7 ns and decays with about 0.7 ns, so the error
+  at the close of the window decides. Two attempts failed: the new bias at the old currents (XN2 and XN4 at 1.2u)
+  gave 0.283%, and smaller booster output caps (4u) gave 0.149% there but 0.222% at -20 C and 48.8 degrees of
+  booster margin at ff_hot. A second delay cell on the clk path into the phase 2 NOR stretches the window to 6.81 ns
+  at ss_cold (7.18 ns at ff_hot), and XN2 and XN4 at 1.3u restore the ss_cold currents, which gives 0.177%.
 - **Output common mode off centre.** At the 9u/1u width of the mirror ratio, the NMOS sinks ran about 3 uA strong and
   the gain bench's operating point put the output common mode 8 to 24 mV below vcmo over the corners (startup bench,
   21 mV at tt against 20 mV). Sinks of 8.1u bring it to within -9 to +7 mV and the startup figure at tt to 1.0 mV.
@@ -31,6 +43,8 @@ of the named bench.
 - **Integration window shortened by the gaps.** With the longer gaps, the phi2 window fell to 6.75 ns at tt. clk now
   reaches the phase 2 NOR through a sg13g2_dlygate4sd3_1, so phi2 holds past the clock edge, and the window is
   6.96 ns at tt.
+- **Shorter gap cells.** sg13g2_dlygate4sd2_1 in the feedback paths gave a gap of 0.26 ns at ff_hot, and with an
+  added sg13g2_buf_1 exactly 0.30 ns. The sg13g2_dlygate4sd3_1 cells stay.
 - **Top-plate lead lost with smaller drivers.** sg13g2_inv_2 drivers on phi1 and phi2 cut the lead of the top-plate
   phases to 0.18 ns at ff_hot against 0.2 ns. The sg13g2_inv_4 drivers stay, and the lead delay cell is a
   sg13g2_dlygate4sd2_1 (0.24 ns at ff_hot).
