@@ -19,12 +19,14 @@ CMOS Image Sensors" (Sections II and III), with the departures listed in the dat
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/dercol.toml` on the circuits of commit b3f59dc
-(2026-12-22). The analog figures are from schematic netlists (no layout is drawn yet), each the worst over the
-corners tt, ss_cold and ff_hot and, where the row asks, over -20, 27 and 85 C. The decimator figures are from Icarus.
-The last line of that run is SIGNOFF OPEN: signoff/pending lists the noise row, which is missed, and the rows and
-parts that are not built yet (the real-number model with its snr, agreement and fpn commands, the decimator's flow,
-the drawn core, the calibration trim and the planted faults). Nothing is signed off.
+Every figure below comes from `bash .ci/run` on a clean clone of commit 86f7847 (circuits as in b3f59dc), with the
+shared documents beside it, HOME empty and CI=true, on 2026-12-22. Its `signoff run signoff/dercol.toml` gave the
+same figures, value for value, as a run in the working tree just before. The analog figures are from schematic
+netlists (no layout is drawn yet), each the worst over the corners tt, ss_cold and ff_hot and, where the row asks,
+over -20, 27 and 85 C. The decimator figures are from Icarus. The run's last line is SIGNOFF OPEN: signoff/pending
+lists the noise row, which is missed, and the rows and parts that are not built yet (the real-number model with its
+snr, agreement and fpn commands, the decimator's flow, the drawn core, the calibration trim and the planted faults).
+Nothing is signed off.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
@@ -123,7 +125,8 @@ Run the tests:
 
 ## Run times
 
-The whole sign-off run above took 12.1 minutes on 8 cores (94 CPU-minutes). One 128-cycle function run takes
+The whole sign-off took 12.1 minutes on 8 cores (94 CPU-minutes) in the working tree, and its spec check 13.4
+minutes inside the clean-clone .ci/run. One 128-cycle function run takes
 4.5 CPU-minutes at tt and 4.6 at ss_cold, and one startup run 3.1 CPU-minutes at tt (single runs with `time`,
 schematic). The column decks set reltol to 1e-3 and bound the time step at 50 ps. At tt and vin = 0.01 V this gave the
 same 128 bits as reltol 1e-4, which took 9.9 CPU-minutes.
