@@ -56,25 +56,16 @@ xcgw clkw w1 w1b w1d w1db w2 w2b w2d w2db vddw vss clkgen
 xldw w1 w1b w1d w1db w2 w2b w2d w2db vddw vss phase_loads
 
 * COLUMN SWITCHES
-.subckt topswitch a b g vss
-XM a g b vss sg13_lv_nmos w=2u l=0.13u
-.ends topswitch
-
-.subckt gate a b g gb vdd vss
-* Bottom-plate gates of 2u/4u left 1.9% on the rising step at ss_cold and -20 C (schematic run), because at 0.49 V on 1.08 V both devices sit near threshold. The column needs at least this size.
-XMN a g b vss sg13_lv_nmos w=6u l=0.13u ng=3
-XMP a gb b vdd sg13_lv_pmos w=12u l=0.13u ng=3
-.ends gate
-
+.include spice/column.spice
 .subckt sampler stp stn sbp sbn vgp vgn vinp vinn dacp dacn vcmi phi1 phi1d phi1db phi2 phi2d phi2db vdd vss
-xtp2 stp vgp phi2 vss topswitch
-xtn2 stn vgn phi2 vss topswitch
-xtp1 stp vcmi phi1 vss topswitch
-xtn1 stn vcmi phi1 vss topswitch
-xbp1 sbp vinp phi1d phi1db vdd vss gate
-xbn1 sbn vinn phi1d phi1db vdd vss gate
-xbp2 sbp dacp phi2d phi2db vdd vss gate
-xbn2 sbn dacn phi2d phi2db vdd vss gate
+xtp2 stp vgp phi2 vss column_topswitch
+xtn2 stn vgn phi2 vss column_topswitch
+xtp1 stp vcmi phi1 vss column_topswitch
+xtn1 stn vcmi phi1 vss column_topswitch
+xbp1 sbp vinp phi1d phi1db vdd vss column_tgate
+xbn1 sbn vinn phi1d phi1db vdd vss column_tgate
+xbp2 sbp dacp phi2d phi2db vdd vss column_tgate
+xbn2 sbn dacn phi2d phi2db vdd vss column_tgate
 .ends sampler
 
 * RESET

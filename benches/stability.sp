@@ -22,28 +22,7 @@ vrefn_s vrefn_s 0 0.49
 rrefn vrefn_s vrefn 50
 crefn vrefn 0 2p
 
-* SWITCHES
-.subckt topswitch a b g vss
-XM a g b vss sg13_lv_nmos w=2u l=0.13u
-.ends topswitch
-
-.subckt gate a b g gb vdd vss
-XMN a g b vss sg13_lv_nmos w=6u l=0.13u ng=3
-XMP a gb b vdd sg13_lv_pmos w=12u l=0.13u ng=3
-.ends gate
-
-* SAMPLING NETWORK
-* Cs top plates go to the OTA inputs in phi2 and to vcmi in phi1. Bottom plates go to the DAC levels in phi2 and to vrin in phi1.
-.subckt sampler stp stn sbp sbn vgp vgn phi1 phi1b phi2 phi2b vcmi vrin vrefp vrefn vdd vss
-xtp2 stp vgp phi2 vss topswitch
-xtn2 stn vgn phi2 vss topswitch
-xtp1 stp vcmi phi1 vss topswitch
-xtn1 stn vcmi phi1 vss topswitch
-xbp2 sbp vrefp phi2 phi2b vdd vss gate
-xbn2 sbn vrefn phi2 phi2b vdd vss gate
-xbp1 sbp vrin phi1 phi1b vdd vss gate
-xbn1 sbn vrin phi1 phi1b vdd vss gate
-.ends sampler
+.include benches/sampler.inc
 
 * OPEN CORE
 * The blocks of core with every loop port brought out, for the CMFB and booster loops.

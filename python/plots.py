@@ -15,6 +15,15 @@ OUT = Path("doc/plots")
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
+def finish(figure, axes, title, xlabel, ylabel, name):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=100)
+
+
 def settle_step():
     figure, axes = plt.subplots(figsize=(6, 3.4))
     for corner, temp in [("tt", "27"), ("ss_cold", "85"), ("ff_hot", "-20")]:
@@ -27,12 +36,9 @@ def settle_step():
     axes.axhspan(-0.2, 0.2, color="0.85", label="+-0.2% row")
     axes.set_xlim(4, 20)
     axes.set_ylim(-1, 1)
-    axes.set_xlabel("time (ns); phi2 opens at 1.55 ns and the window closes 6.6 to 7.1 ns later")
-    axes.set_ylabel("error (% of step)")
-    axes.set_title("Integrator step, largest rising step (schematic)")
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(OUT / "settle_step.png", dpi=100)
+    finish(figure, axes, "Integrator step, largest rising step (schematic)",
+           "time (ns); phi2 opens at 1.55 ns and the window closes 6.8 to 7.2 ns later", "error (% of step)",
+           "settle_step.png")
 
 
 def function_error():
@@ -49,12 +55,8 @@ def function_error():
             axes.plot([1e3 * vin for vin, _ in points], [error for _, error in points], "o-", label=corner)
     axes.axhline(2.0, color="0.5", linestyle="--", label="2% row")
     axes.axhline(1.5, color="0.5", linestyle=":", label="1.5% row at tt")
-    axes.set_xlabel("vin (mV)")
-    axes.set_ylabel("|decoded - vin| (% of 0.4 V)")
-    axes.set_title("128-cycle conversion, whole column (schematic)")
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(OUT / "function_error.png", dpi=100)
+    finish(figure, axes, "128-cycle conversion, whole column (schematic)", "vin (mV)",
+           "|decoded - vin| (% of 0.4 V)", "function_error.png")
 
 
 if __name__ == "__main__":

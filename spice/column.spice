@@ -5,6 +5,12 @@ XMN a on b vss sg13_lv_nmos w=6u l=0.13u ng=3
 XMP a onb b vdd sg13_lv_pmos w=12u l=0.13u ng=3
 .ends column_tgate
 
+* TOP-PLATE SWITCH
+* vcmi is 0.25 V and the OTA inputs sit near 0.15 to 0.35 V, so NMOS alone has 0.7 V of overdrive
+.subckt column_topswitch a b on vss
+XM a on b vss sg13_lv_nmos w=2u l=0.13u ng=2
+.ends column_topswitch
+
 .subckt column vpix vrin vcallo vcalhi vrefp vrefn vcmi vcmo iref clk rst cal calsel d db vdd vss
 
 * CELLS
@@ -31,11 +37,10 @@ xtsp vinp sbp phi1d phi1db vdd vss column_tgate
 xtsn vrin sbn phi1d phi1db vdd vss column_tgate
 
 * TOP PLATES
-* vcmi is 0.25 V and the OTA inputs sit near 0.15 to 0.35 V, so NMOS alone has 0.7 V of overdrive
-XMT1P stp phi1 vcmi vss sg13_lv_nmos w=2u l=0.13u ng=2
-XMT1N stn phi1 vcmi vss sg13_lv_nmos w=2u l=0.13u ng=2
-XMT2P stp phi2 vgp vss sg13_lv_nmos w=2u l=0.13u ng=2
-XMT2N stn phi2 vgn vss sg13_lv_nmos w=2u l=0.13u ng=2
+xt1p stp vcmi phi1 vss column_topswitch
+xt1n stn vcmi phi1 vss column_topswitch
+xt2p stp vgp phi2 vss column_topswitch
+xt2n stn vgn phi2 vss column_topswitch
 
 * DAC SELECT ON PHI2D
 * d is set at the start of phi1 and holds through phi2, so the gated selects cannot glitch

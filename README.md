@@ -90,8 +90,6 @@ then stays within about +-0.28 V, inside the +-0.3 V range over which the gain r
 | iref | 10 uA |
 | clk | 66.7 MHz, phi1 (sampling) high, phi2 (integration) low |
 
-The decoded input is vin = 0.22 V (2 D / S - 1), with D the accumulated word and S = OSR (OSR + 1) (OSR + 2) / 6.
-
 ## Using it
 
 The tools are on the machine that this project runs on: ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog 13,
