@@ -19,9 +19,8 @@ CMOS Image Sensors" (Sections II and III), with the departures listed in the dat
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit 86f7847 (circuits as in b3f59dc), with the
-shared documents beside it, HOME empty and CI=true, on 2026-12-22. Its `signoff run signoff/dercol.toml` gave the
-same figures, value for value, as a run in the working tree just before. The analog figures are from schematic
+Every figure below comes from `bash .ci/run` on a clean clone of commit 8ac9305, with the shared documents beside it,
+HOME empty and CI=true, on 2026-12-22. The analog figures are from schematic
 netlists (no layout is drawn yet), each the worst over the corners tt, ss_cold and ff_hot and, where the row asks,
 over -20, 27 and 85 C. The decimator figures are from Icarus. The run's last line is SIGNOFF OPEN: signoff/pending
 lists the noise row, which is missed, and the rows and parts that are not built yet (the real-number model with its
@@ -35,12 +34,12 @@ Nothing is signed off.
 | startup | at most 2 % FS | 0.7308 % FS | ff_hot | schematic | met |
 | startup_cm | at most 20 mV | 15.92 mV | ff_hot | schematic | met |
 | dc_gain | at least 65 dB | 68.29 dB | ss_cold temp=85 | schematic | met |
-| phase_margin | at least 55 deg | 74.57 deg | ff_hot temp=-20 | schematic | met |
-| settling | at most 0.2 % | 0.1767 % | ss_cold temp=85 | schematic | met |
-| cm_phase_margin | at least 45 deg | 91.59 deg | ss_cold temp=-20 | schematic | met |
+| phase_margin | at least 55 deg | 74.55 deg | ff_hot temp=-20 | schematic | met |
+| settling | at most 0.2 % | 0.1749 % | ss_cold temp=85 | schematic | met |
+| cm_phase_margin | at least 45 deg | 91.62 deg | ss_cold temp=-20 | schematic | met |
 | booster_n_phase_margin | at least 45 deg | 59.46 deg | ff_hot temp=-20 | schematic | met |
-| booster_p_phase_margin | at least 45 deg | 58.14 deg | ff_hot temp=-20 | schematic | met |
-| noise | at most 60 uV rms | 1852 uV rms | ff_hot temp=85 | schematic | missed |
+| booster_p_phase_margin | at least 45 deg | 58.13 deg | ff_hot temp=-20 | schematic | met |
+| noise | at most 60 uV rms | 1715 uV rms | ff_hot temp=85 | schematic | missed |
 | power | at most 500 uW | 245.1 uW | tt | schematic | met |
 | snr | at least 68 dB |   |  |  | not built |
 | agreement | at most 5 mV |   |  |  | not built |
@@ -123,8 +122,8 @@ Run the tests:
 
 ## Run times
 
-The whole sign-off took 12.1 minutes on 8 cores (94 CPU-minutes) in the working tree, and its spec check 13.4
-minutes inside the clean-clone .ci/run. One 128-cycle function run takes
+That whole .ci/run took 12.3 minutes on 8 cores (96 CPU-minutes), of which the sign-off's spec check took 12.2
+minutes. One 128-cycle function run takes
 4.5 CPU-minutes at tt and 4.6 at ss_cold, and one startup run 3.1 CPU-minutes at tt (single runs with `time`,
 schematic). The column decks set reltol to 1e-3 and bound the time step at 50 ps. At tt and vin = 0.01 V this gave the
 same 128 bits as reltol 1e-4, which took 9.9 CPU-minutes.
