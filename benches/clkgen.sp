@@ -10,15 +10,20 @@ Vsrc vsrc 0 {vdd}
 Vclk clksrc 0 pulse({vdd} 0 1n 100p 100p 7.4n 15n)
 Xdrive clk clksrc vsrc 0 sg13g2_inv_1
 
-Xdut clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clkgen
+* RESET
+* released at 25 ns, while clk is low
+Vrst rstsrc 0 pwl(0 0 25n 0 25.1n {vdd})
+Xrst rst rstsrc vsrc 0 sg13g2_inv_1
+
+Xdut clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop1b chop2 chop2b vdd 0 clkgen
 
 * LOADS
 .include benches/phase_loads.inc
-xload phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vload 0 phase_loads
+xload phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop1b chop2 chop2b vload 0 phase_loads
 
 .control
 set num_threads=1
-save vdd clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db i(vdd)
+save vdd clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop1b chop2 chop2b i(vdd)
 tran 2p 172n 0 5p
 
 * EDGES OF THE FIFTH CYCLE
@@ -41,6 +46,20 @@ meas tran p1bfall when v(phi1b)=th fall=1 td=74n > /dev/null
 meas tran p1drise when v(phi1d)=th rise=1 td=74n > /dev/null
 meas tran p1dbfall when v(phi1db)=th fall=1 td=74n > /dev/null
 
+* CHOP SWAPS OF THE FIFTH AND SIXTH CYCLES
+* Both swap directions, each from the clk rise to the first chop phase off and from the last on to phi2.
+meas tran clkrise5 when v(clk)=th rise=1 td=59n > /dev/null
+meas tran clkrise6 when v(clk)=th rise=1 td=74n > /dev/null
+meas tran q1off5 when v(chop1)=th fall=1 td=59n > /dev/null
+meas tran q2on5 when v(chop2)=th rise=1 td=59n > /dev/null
+meas tran q1boff5 when v(chop1b)=th rise=1 td=59n > /dev/null
+meas tran q2bon5 when v(chop2b)=th fall=1 td=59n > /dev/null
+meas tran q2off6 when v(chop2)=th fall=1 td=74n > /dev/null
+meas tran q1on6 when v(chop1)=th rise=1 td=74n > /dev/null
+meas tran q2boff6 when v(chop2b)=th rise=1 td=74n > /dev/null
+meas tran q1bon6 when v(chop1b)=th fall=1 td=74n > /dev/null
+meas tran p2rise6 when v(phi2)=th rise=1 td=74n > /dev/null
+
 * SUPPLY OVER TEN CYCLES
 meas tran iavg avg i(vdd) from=16n to=166n > /dev/null
 
@@ -55,11 +74,23 @@ let lead1 = (p1dfall - p1fall)*1e9
 let lead2 = (p2dfall - p2fall)*1e9
 let window = (p2fall - p2rise)*1e9
 let power = -iavg*v(vdd)[0]*1e6
+let chopoff5 = max(q1off5, q1boff5)
+let chopon5 = min(q2on5, q2bon5)
+let chopoff6 = max(q2off6, q2boff6)
+let chopon6 = min(q1on6, q1bon6)
+let chop_gap = 1e9*min(chopon5 - chopoff5, chopon6 - chopoff6)
+let swap_start = 1e9*min(min(q1off5, q1boff5) - clkrise5, min(q2off6, q2boff6) - clkrise6)
+let swap_end5 = max(q2on5, q2bon5)
+let swap_end6 = max(q1on6, q1bon6)
+let swap_before_phi2 = 1e9*min(p2rise - swap_end5, p2rise6 - swap_end6)
 echo "gap_12_ns = $&gap12"
 echo "gap_21_ns = $&gap21"
 echo "top_lead_1_ns = $&lead1"
 echo "top_lead_2_ns = $&lead2"
 echo "window_ns = $&window"
+echo "chop_gap_ns = $&chop_gap"
+echo "swap_start_ns = $&swap_start"
+echo "swap_before_phi2_ns = $&swap_before_phi2"
 echo "supply_uw = $&power"
 .endc
 

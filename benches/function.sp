@@ -3,8 +3,9 @@ Dercol function: one DC input converted by the whole column in a 128-cycle run
 .param vin=0
 .param osr=128
 .param tper=15n
-.param trise0=50n
-.param trst=53n
+* rst is released while clk is low, once the output common mode has settled from the operating point
+.param trise0=185n
+.param trst=180n
 .param ten_on={trise0 + 10.5n}
 .param ten_off={trise0 + osr*tper + 10.5n}
 
@@ -39,8 +40,12 @@ adecimator [clk_dig rst_dig en_dig d_dig] [dump_dig valid_dig] decimator_rtl
 .option reltol=1e-3
 
 .control
-save d db clk rst en vin_set vtg5a#branch vtg6a#branch
-tran 50p 1982n 0 50p
+* The decimator's XSPICE devices make ngspice cut trtol to 1 unless xtrtol is set. At tt and vin = 0.01 V trtol 7
+* halved the function run and moved two adjacent bits and the decoded input by 0.1 mV against trtol 1.
+set xtrtol=7
+save d db clk rst en vin_set vtg5a#branch vtg6a#branch vcmo xcol.outp xcol.outn
+save xcol.phi2 xcol.chop1 xcol.chop2 xcol.xcmp.outa xcol.xcmp.outb
+tran 50p 2117n 0 50p
 meas tran itg5 find vtg5a#branch at=20n > /dev/null
 meas tran itg6 find vtg6a#branch at=20n > /dev/null
 let itg = abs(itg5)
@@ -49,6 +54,25 @@ if abs(itg6) < itg
 end
 let tg_ron_ohm = 0.01/itg
 echo "tg_ron_ohm = $&tg_ron_ohm"
+
+* OUTPUT COMMON MODE AT THE FIRST DECISION
+let cm_error = abs((v(xcol.outp) + v(xcol.outn))/2 - v(vcmo))*1e3
+meas tran start_cm_error_mv find cm_error at=185n
+
+* TIMING RECORD
+* decide is the lower latch node of the comparator, which falls when the latch resolves.
+let phi2 = v(xcol.phi2)
+let chop1 = v(xcol.chop1)
+let chop2 = v(xcol.chop2)
+let outa = v(xcol.xcmp.outa)
+let outb = v(xcol.xcmp.outb)
+let decide = 0.5*(outa + outb - abs(outa - outb))
+set wr_singlescale
+set wr_vecnames
+wrdata function_timing.txt clk rst phi2 chop1 chop2 d decide
+unset wr_singlescale
+unset wr_vecnames
+
 linearize d clk vin_set
 wrdata function_bits.txt d clk vin_set
 .endc

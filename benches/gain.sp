@@ -1,4 +1,5 @@
 Dercol OTA DC gain across the output swing
+.include spice/column.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -12,14 +13,16 @@ vcmi vcmi 0 0.25
 vrin vrin 0 0.6
 vod vod 0 0
 
-* CORE IN THE INTEGRATING STATE
+* CORE IN THE INTEGRATING STATE, CHOPPERS STRAIGHT
 vphi1 phi1 0 0
 vphi1b phi1b 0 {vdd}
 vphi2 phi2 0 {vdd}
 vphi2b phi2b 0 0
-xcore vgp vgn outp outn outp outn vgp vgn vrin vrin phi1 phi1b phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss core
-xcmpp outp vss cparasitic c=15f
-xcmpn outn vss cparasitic c=15f
+xcore vgp vgn inp inn outp outn fbp fbn vgp vgn vrin vrin phi1 phi1b phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss core
+xchin vgp vgn inp inn vdd vss vss column_chop_in
+xchout outp outn fbp fbn vdd vss vss vdd vdd vss column_chop_out
+xcmpp fbp vss cparasitic c=15f
+xcmpn fbn vss cparasitic c=15f
 
 * OUTPUT LEVEL SERVO
 * The servo node carries the differential input times 1e4, so the slope of the sweep keeps its precision.
@@ -38,12 +41,6 @@ ecm xcore.cmc 0 value={v(vbn)+0.5*(v(outp)+v(outn))-v(vcmo)}
 
 .control
 save outp outn servo
-save @n.xcore.xota.xmt.nsg13_lv_pmos[vds] @n.xcore.xota.xmt.nsg13_lv_pmos[vdss]
-save @n.xcore.xota.xmp1.nsg13_lv_pmos[vds] @n.xcore.xota.xmp1.nsg13_lv_pmos[vdss]
-save @n.xcore.xota.xmq1.nsg13_lv_pmos[vds] @n.xcore.xota.xmq1.nsg13_lv_pmos[vdss]
-save @n.xcore.xota.xms1.nsg13_lv_nmos[vds] @n.xcore.xota.xms1.nsg13_lv_nmos[vdss]
-save @n.xcore.xota.xmc1.nsg13_lv_nmos[vds] @n.xcore.xota.xmc1.nsg13_lv_nmos[vdss]
-save @n.xcore.xota.xmn1.nsg13_lv_nmos[vds] @n.xcore.xota.xmn1.nsg13_lv_nmos[vdss]
 
 * SWEEPS FROM THE MIDDLE
 * Each half starts at zero and walks out, so every point starts from the solution of its neighbour.
@@ -51,33 +48,14 @@ dc vod 0 0.3 0.005
 let gain_up = abs(deriv(v(outp)-v(outn))/deriv(1e-4*v(servo)))
 let gmin_up = vecmin(gain_up)
 set gup = "$&gmin_up"
-let pm_q = abs(@n.xcore.xota.xmq1.nsg13_lv_pmos[vds])-abs(@n.xcore.xota.xmq1.nsg13_lv_pmos[vdss])
-let pm_p = abs(@n.xcore.xota.xmp1.nsg13_lv_pmos[vds])-abs(@n.xcore.xota.xmp1.nsg13_lv_pmos[vdss])
-compose pboth values vecmin(pm_q) vecmin(pm_p)
-let pstack = 1e3*vecmin(pboth)
-set pst = "$&pstack"
 
 dc vod 0 -0.3 -0.005
 let gain_down = abs(deriv(v(outp)-v(outn))/deriv(1e-4*v(servo)))
 let gmin_down = vecmin(gain_down)
 set gdown = "$&gmin_down"
-let nm_n = @n.xcore.xota.xmn1.nsg13_lv_nmos[vds]-@n.xcore.xota.xmn1.nsg13_lv_nmos[vdss]
-let nm_s = @n.xcore.xota.xms1.nsg13_lv_nmos[vds]-@n.xcore.xota.xms1.nsg13_lv_nmos[vdss]
-let nm_c = @n.xcore.xota.xmc1.nsg13_lv_nmos[vds]-@n.xcore.xota.xmc1.nsg13_lv_nmos[vdss]
-compose nall values vecmin(nm_n) vecmin(nm_s) vecmin(nm_c)
-let nstack = 1e3*vecmin(nall)
-set nst = "$&nstack"
-
-* TAIL AT THE TOP OF THE INPUT RANGE
-dc vcmi 0.25 0.35 0.01
-let tm = abs(@n.xcore.xota.xmt.nsg13_lv_pmos[vds])-abs(@n.xcore.xota.xmt.nsg13_lv_pmos[vdss])
-let tail = 1e3*vecmin(tm)
 
 compose gains values $gup $gdown
 let mindb = 20*log10(vecmin(gains))
 echo "min_db = $&mindb"
-echo "tail_margin_mv = $&tail"
-echo "pstack_margin_mv = $pst"
-echo "nstack_margin_mv = $nst"
 .endc
 .end

@@ -1,6 +1,7 @@
 * PHASE LOADS OF THE COLUMN
 * Every switch gate that clkgen drives in column.spice, core and the comparator, with 10 fF of wire on each phase.
-.subckt phase_loads phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss
+* The chop phases drive one input-chopper NMOS and one output-chopper gate on each side.
+.subckt phase_loads phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop1b chop2 chop2b vdd vss
 
 * PHI1
 XT1P vss phi1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
@@ -53,5 +54,23 @@ xd2a dach_b vdd phi2d vdd vss sg13g2_nand2_1
 xd2b dacl_b vdd phi2d vdd vss sg13g2_nand2_1
 xw2d phi2d vss cparasitic c=10f
 xw2db phi2db vss cparasitic c=10f
+
+* CHOP PHASES
+XQ1A vss chop1 vss vss sg13_lv_nmos w=1u l=0.13u
+XQ1B vss chop1 vss vss sg13_lv_nmos w=1u l=0.13u
+XQ1C vss chop1 vss vss sg13_lv_nmos w=9u l=0.13u ng=3
+XQ1D vss chop1 vss vss sg13_lv_nmos w=9u l=0.13u ng=3
+xwq1 chop1 vss cparasitic c=10f
+XQ1E vdd chop1b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=3
+XQ1F vdd chop1b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=3
+xwq1b chop1b vss cparasitic c=10f
+XQ2A vss chop2 vss vss sg13_lv_nmos w=1u l=0.13u
+XQ2B vss chop2 vss vss sg13_lv_nmos w=1u l=0.13u
+XQ2C vss chop2 vss vss sg13_lv_nmos w=9u l=0.13u ng=3
+XQ2D vss chop2 vss vss sg13_lv_nmos w=9u l=0.13u ng=3
+xwq2 chop2 vss cparasitic c=10f
+XQ2E vdd chop2b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=3
+XQ2F vdd chop2b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=3
+xwq2b chop2b vss cparasitic c=10f
 
 .ends phase_loads

@@ -3,7 +3,7 @@ Dercol power: whole column converting, decimator aside
 .param vin=0.01
 .param tper=15n
 .param trise0=50n
-.param trst=53n
+.param trst=48n
 
 .include benches/column_bench.inc
 

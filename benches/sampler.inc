@@ -1,14 +1,13 @@
-* SAMPLING NETWORK IN A HELD PHASE
-* The column's own switch cells. Cs top plates go to the OTA inputs in phi2 and to vcmi in phi1, bottom plates to
-* the DAC levels in phi2 and to vrin in phi1.
+* SAMPLING NETWORK
+* The column's own switch cells around Cs. A bench that holds one phase ties phi1d and phi2d to phi1 and phi2.
 .include spice/column.spice
-.subckt sampler stp stn sbp sbn vgp vgn phi1 phi1b phi2 phi2b vcmi vrin vrefp vrefn vdd vss
+.subckt sampler stp stn sbp sbn vgp vgn vinp vinn dacp dacn vcmi phi1 phi1d phi1db phi2 phi2d phi2db vdd vss
 xtp2 stp vgp phi2 vss column_topswitch
 xtn2 stn vgn phi2 vss column_topswitch
 xtp1 stp vcmi phi1 vss column_topswitch
 xtn1 stn vcmi phi1 vss column_topswitch
-xbp2 sbp vrefp phi2 phi2b vdd vss column_tgate
-xbn2 sbn vrefn phi2 phi2b vdd vss column_tgate
-xbp1 sbp vrin phi1 phi1b vdd vss column_tgate
-xbn1 sbn vrin phi1 phi1b vdd vss column_tgate
+xbp1 sbp vinp phi1d phi1db vdd vss column_tgate
+xbn1 sbn vinn phi1d phi1db vdd vss column_tgate
+xbp2 sbp dacp phi2d phi2db vdd vss column_tgate
+xbn2 sbn dacn phi2d phi2db vdd vss column_tgate
 .ends sampler

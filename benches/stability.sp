@@ -24,10 +24,18 @@ crefn vrefn 0 2p
 
 .include benches/sampler.inc
 
+* BLOCKS OF THE CORE
+* The core cell may be its extracted netlist, which brings none of its blocks.
+.include spice/ota.spice
+.include spice/boost_n.spice
+.include spice/boost_p.spice
+.include spice/cmfb.spice
+
 * OPEN CORE
-* The blocks of core with every loop port brought out, for the CMFB and booster loops.
-.subckt opencore vgp vgn outp outn cmo cmx ncgp ncgn bncgp bncgn pcgp pcgn bpcgp bpcgn stp stn sbp sbn phi1 phi1b phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss
-xota vgp vgn outp outn cmo ncgp ncgn nfp nfn pcgp pcgn pfp pfn vbn vbp vdd vss ota
+* The blocks of core with every loop port brought out, for the CMFB and booster loops, which cannot be broken
+* inside the core cell. The integrator loops are broken at the core cell's own ports.
+.subckt opencore vgp vgn inp inn outp outn fbp fbn cmo cmx ncgp ncgn bncgp bncgn pcgp pcgn bpcgp bpcgn stp stn sbp sbn phi1 phi1b phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss
+xota inp inn outp outn cmo ncgp ncgn nfp nfn pcgp pcgn pfp pfn vbn vbp vdd vss ota
 xboostn nfp nfn bncgp bncgn vbn vbnc vbp vdd vss boost_n
 xboostp pfp pfn bpcgp bpcgn vbp vbpc vbn vdd vss boost_p
 xcmfb outp outn cmx vcmo vbn phi1 phi1b phi2 phi2b vdd vss cmfb
@@ -35,14 +43,14 @@ xcsp1 stp sbp cap_cmim w=4u l=4u
 xcsp2 stp sbp cap_cmim w=4u l=4u
 xcsn1 stn sbn cap_cmim w=4u l=4u
 xcsn2 stn sbn cap_cmim w=4u l=4u
-xcip1 vgp outp cap_cmim w=4u l=4u
-xcip2 vgp outp cap_cmim w=4u l=4u
-xcip3 vgp outp cap_cmim w=4u l=4u
-xcip4 vgp outp cap_cmim w=4u l=4u
-xcin1 vgn outn cap_cmim w=4u l=4u
-xcin2 vgn outn cap_cmim w=4u l=4u
-xcin3 vgn outn cap_cmim w=4u l=4u
-xcin4 vgn outn cap_cmim w=4u l=4u
+xcip1 vgp fbp cap_cmim w=4u l=4u
+xcip2 vgp fbp cap_cmim w=4u l=4u
+xcip3 vgp fbp cap_cmim w=4u l=4u
+xcip4 vgp fbp cap_cmim w=4u l=4u
+xcin1 vgn fbn cap_cmim w=4u l=4u
+xcin2 vgn fbn cap_cmim w=4u l=4u
+xcin3 vgn fbn cap_cmim w=4u l=4u
+xcin4 vgn fbn cap_cmim w=4u l=4u
 xwgp vgp vss cparasitic c=3f
 xwgn vgn vss cparasitic c=3f
 xwop outp vss cparasitic c=5f
@@ -63,51 +71,60 @@ lcm scm cmc 1T
 .ends servo
 
 * INTEGRATING PHASE LOOP
+* Broken between the core's outputs and the output chopper, with both choppers straight.
 * Each loop is opened by a series voltage source and a shunt current source at the same point, so that both sides keep their real loads.
 xbias2 iref2 vbn2 vbnc2 vbp2 vbpc2 vdd vss bias
 iref2 vdd iref2 10u
-xcore2 vgp2 vgn2 outp2 outn2 fbp2 fbn2 stp2 stn2 sbp2 sbn2 lo hi hi lo vcmo vbn2 vbnc2 vbp2 vbpc2 vdd vss core
-xsmp2 stp2 stn2 sbp2 sbn2 vgp2 vgn2 lo hi hi lo vcmi vrin vrefp vrefn vdd vss sampler
+xcore2 vgp2 vgn2 inp2 inn2 outp2 outn2 fbp2 fbn2 stp2 stn2 sbp2 sbn2 lo hi hi lo vcmo vbn2 vbnc2 vbp2 vbpc2 vdd vss core
+xsmp2 stp2 stn2 sbp2 sbn2 vgp2 vgn2 vrin vrin vrefp vrefn vcmi lo lo hi hi hi lo vdd vss sampler
 xsrv2 vgp2 vgn2 outp2 outn2 xcore2.cmc vcmi vcmo vbn2 servo
-xldp2 outp2 vss cparasitic c=15f
-xldn2 outn2 vss cparasitic c=15f
-vbkp2 outp2 fbp2 dc 0 ac 1
-vbkn2 outn2 fbn2 dc 0 ac -1
-ibkp2 0 fbp2 dc 0 ac 0
-ibkn2 0 fbn2 dc 0 ac 0
+xchin2 vgp2 vgn2 inp2 inn2 hi lo vss column_chop_in
+xchout2 chp2 chn2 fbp2 fbn2 hi lo lo hi vdd vss column_chop_out
+xldp2 fbp2 vss cparasitic c=15f
+xldn2 fbn2 vss cparasitic c=15f
+vbkp2 outp2 chp2 dc 0 ac 1
+vbkn2 outn2 chn2 dc 0 ac -1
+ibkp2 0 chp2 dc 0 ac 0
+ibkn2 0 chn2 dc 0 ac 0
 
 * HOLDING PHASE LOOP
 xbias1 iref1 vbn1 vbnc1 vbp1 vbpc1 vdd vss bias
 iref1 vdd iref1 10u
-xcore1 vgp1 vgn1 outp1 outn1 fbp1 fbn1 stp1 stn1 sbp1 sbn1 hi lo lo hi vcmo vbn1 vbnc1 vbp1 vbpc1 vdd vss core
-xsmp1 stp1 stn1 sbp1 sbn1 vgp1 vgn1 hi lo lo hi vcmi vrin vrefp vrefn vdd vss sampler
+xcore1 vgp1 vgn1 inp1 inn1 outp1 outn1 fbp1 fbn1 stp1 stn1 sbp1 sbn1 hi lo lo hi vcmo vbn1 vbnc1 vbp1 vbpc1 vdd vss core
+xsmp1 stp1 stn1 sbp1 sbn1 vgp1 vgn1 vrin vrin vrefp vrefn vcmi hi hi lo lo lo hi vdd vss sampler
 xsrv1 vgp1 vgn1 outp1 outn1 xcore1.cmc vcmi vcmo vbn1 servo
-xldp1 outp1 vss cparasitic c=15f
-xldn1 outn1 vss cparasitic c=15f
-vbkp1 outp1 fbp1 dc 0 ac 1
-vbkn1 outn1 fbn1 dc 0 ac -1
-ibkp1 0 fbp1 dc 0 ac 0
-ibkn1 0 fbn1 dc 0 ac 0
+xchin1 vgp1 vgn1 inp1 inn1 hi lo vss column_chop_in
+xchout1 chp1 chn1 fbp1 fbn1 hi lo lo hi vdd vss column_chop_out
+xldp1 fbp1 vss cparasitic c=15f
+xldn1 fbn1 vss cparasitic c=15f
+vbkp1 outp1 chp1 dc 0 ac 1
+vbkn1 outn1 chn1 dc 0 ac -1
+ibkp1 0 chp1 dc 0 ac 0
+ibkn1 0 chn1 dc 0 ac 0
 
 * CMFB LOOP, PHI1 STATE
 xbias3 iref3 vbn3 vbnc3 vbp3 vbpc3 vdd vss bias
 iref3 vdd iref3 10u
-xopen3 vgp3 vgn3 outp3 outn3 cmo3 cmx3 ncgp3 ncgn3 ncgp3 ncgn3 pcgp3 pcgn3 pcgp3 pcgn3 stp3 stn3 sbp3 sbn3 hi lo lo hi vcmo vbn3 vbnc3 vbp3 vbpc3 vdd vss opencore
-xsmp3 stp3 stn3 sbp3 sbn3 vgp3 vgn3 hi lo lo hi vcmi vrin vrefp vrefn vdd vss sampler
+xopen3 vgp3 vgn3 inp3 inn3 outp3 outn3 fbp3 fbn3 cmo3 cmx3 ncgp3 ncgn3 ncgp3 ncgn3 pcgp3 pcgn3 pcgp3 pcgn3 stp3 stn3 sbp3 sbn3 hi lo lo hi vcmo vbn3 vbnc3 vbp3 vbpc3 vdd vss opencore
+xsmp3 stp3 stn3 sbp3 sbn3 vgp3 vgn3 vrin vrin vrefp vrefn vcmi hi hi lo lo lo hi vdd vss sampler
 xsrv3 vgp3 vgn3 outp3 outn3 cmo3 vcmi vcmo vbn3 servo
-xldp3 outp3 vss cparasitic c=15f
-xldn3 outn3 vss cparasitic c=15f
+xchin3 vgp3 vgn3 inp3 inn3 hi lo vss column_chop_in
+xchout3 outp3 outn3 fbp3 fbn3 hi lo lo hi vdd vss column_chop_out
+xldp3 fbp3 vss cparasitic c=15f
+xldn3 fbn3 vss cparasitic c=15f
 vbk3 cmx3 cmo3 dc 0 ac 1
 ibk3 0 cmo3 dc 0 ac 0
 
 * CMFB LOOP, PHI2 STATE
 xbias4 iref4 vbn4 vbnc4 vbp4 vbpc4 vdd vss bias
 iref4 vdd iref4 10u
-xopen4 vgp4 vgn4 outp4 outn4 cmo4 cmx4 ncgp4 ncgn4 ncgp4 ncgn4 pcgp4 pcgn4 pcgp4 pcgn4 stp4 stn4 sbp4 sbn4 lo hi hi lo vcmo vbn4 vbnc4 vbp4 vbpc4 vdd vss opencore
-xsmp4 stp4 stn4 sbp4 sbn4 vgp4 vgn4 lo hi hi lo vcmi vrin vrefp vrefn vdd vss sampler
+xopen4 vgp4 vgn4 inp4 inn4 outp4 outn4 fbp4 fbn4 cmo4 cmx4 ncgp4 ncgn4 ncgp4 ncgn4 pcgp4 pcgn4 pcgp4 pcgn4 stp4 stn4 sbp4 sbn4 lo hi hi lo vcmo vbn4 vbnc4 vbp4 vbpc4 vdd vss opencore
+xsmp4 stp4 stn4 sbp4 sbn4 vgp4 vgn4 vrin vrin vrefp vrefn vcmi lo lo hi hi hi lo vdd vss sampler
 xsrv4 vgp4 vgn4 outp4 outn4 cmo4 vcmi vcmo vbn4 servo
-xldp4 outp4 vss cparasitic c=15f
-xldn4 outn4 vss cparasitic c=15f
+xchin4 vgp4 vgn4 inp4 inn4 hi lo vss column_chop_in
+xchout4 outp4 outn4 fbp4 fbn4 hi lo lo hi vdd vss column_chop_out
+xldp4 fbp4 vss cparasitic c=15f
+xldn4 fbn4 vss cparasitic c=15f
 vbk4 cmx4 cmo4 dc 0 ac 1
 ibk4 0 cmo4 dc 0 ac 0
 
@@ -115,11 +132,13 @@ ibk4 0 cmo4 dc 0 ac 0
 * The boosters run in the integrating state, where the folding nodes see the heaviest output load.
 xbias5 iref5 vbn5 vbnc5 vbp5 vbpc5 vdd vss bias
 iref5 vdd iref5 10u
-xopen5 vgp5 vgn5 outp5 outn5 cm5 cm5 ncgp5 ncgn5 bncgp5 bncgn5 pcgp5 pcgn5 pcgp5 pcgn5 stp5 stn5 sbp5 sbn5 lo hi hi lo vcmo vbn5 vbnc5 vbp5 vbpc5 vdd vss opencore
-xsmp5 stp5 stn5 sbp5 sbn5 vgp5 vgn5 lo hi hi lo vcmi vrin vrefp vrefn vdd vss sampler
+xopen5 vgp5 vgn5 inp5 inn5 outp5 outn5 fbp5 fbn5 cm5 cm5 ncgp5 ncgn5 bncgp5 bncgn5 pcgp5 pcgn5 pcgp5 pcgn5 stp5 stn5 sbp5 sbn5 lo hi hi lo vcmo vbn5 vbnc5 vbp5 vbpc5 vdd vss opencore
+xsmp5 stp5 stn5 sbp5 sbn5 vgp5 vgn5 vrin vrin vrefp vrefn vcmi lo lo hi hi hi lo vdd vss sampler
 xsrv5 vgp5 vgn5 outp5 outn5 cm5 vcmi vcmo vbn5 servo
-xldp5 outp5 vss cparasitic c=15f
-xldn5 outn5 vss cparasitic c=15f
+xchin5 vgp5 vgn5 inp5 inn5 hi lo vss column_chop_in
+xchout5 outp5 outn5 fbp5 fbn5 hi lo lo hi vdd vss column_chop_out
+xldp5 fbp5 vss cparasitic c=15f
+xldn5 fbn5 vss cparasitic c=15f
 vbkp5 bncgp5 ncgp5 dc 0 ac 1
 vbkn5 bncgn5 ncgn5 dc 0 ac -1
 ibkp5 0 ncgp5 dc 0 ac 0
@@ -127,11 +146,13 @@ ibkn5 0 ncgn5 dc 0 ac 0
 
 xbias6 iref6 vbn6 vbnc6 vbp6 vbpc6 vdd vss bias
 iref6 vdd iref6 10u
-xopen6 vgp6 vgn6 outp6 outn6 cm6 cm6 ncgp6 ncgn6 bncgp6 bncgn6 pcgp6 pcgn6 pcgp6 pcgn6 stp6 stn6 sbp6 sbn6 lo hi hi lo vcmo vbn6 vbnc6 vbp6 vbpc6 vdd vss opencore
-xsmp6 stp6 stn6 sbp6 sbn6 vgp6 vgn6 lo hi hi lo vcmi vrin vrefp vrefn vdd vss sampler
+xopen6 vgp6 vgn6 inp6 inn6 outp6 outn6 fbp6 fbn6 cm6 cm6 ncgp6 ncgn6 bncgp6 bncgn6 pcgp6 pcgn6 pcgp6 pcgn6 stp6 stn6 sbp6 sbn6 lo hi hi lo vcmo vbn6 vbnc6 vbp6 vbpc6 vdd vss opencore
+xsmp6 stp6 stn6 sbp6 sbn6 vgp6 vgn6 vrin vrin vrefp vrefn vcmi lo lo hi hi hi lo vdd vss sampler
 xsrv6 vgp6 vgn6 outp6 outn6 cm6 vcmi vcmo vbn6 servo
-xldp6 outp6 vss cparasitic c=15f
-xldn6 outn6 vss cparasitic c=15f
+xchin6 vgp6 vgn6 inp6 inn6 hi lo vss column_chop_in
+xchout6 outp6 outn6 fbp6 fbn6 hi lo lo hi vdd vss column_chop_out
+xldp6 fbp6 vss cparasitic c=15f
+xldn6 fbn6 vss cparasitic c=15f
 vbkp6 bncgp6 ncgp6 dc 0 ac 1
 vbkn6 bncgn6 ncgn6 dc 0 ac 1
 ibkp6 0 ncgp6 dc 0 ac 0
@@ -140,11 +161,13 @@ ibkn6 0 ncgn6 dc 0 ac 0
 * PMOS BOOSTER LOOPS, DIFFERENTIAL AND COMMON MODE
 xbias7 iref7 vbn7 vbnc7 vbp7 vbpc7 vdd vss bias
 iref7 vdd iref7 10u
-xopen7 vgp7 vgn7 outp7 outn7 cm7 cm7 ncgp7 ncgn7 ncgp7 ncgn7 pcgp7 pcgn7 bpcgp7 bpcgn7 stp7 stn7 sbp7 sbn7 lo hi hi lo vcmo vbn7 vbnc7 vbp7 vbpc7 vdd vss opencore
-xsmp7 stp7 stn7 sbp7 sbn7 vgp7 vgn7 lo hi hi lo vcmi vrin vrefp vrefn vdd vss sampler
+xopen7 vgp7 vgn7 inp7 inn7 outp7 outn7 fbp7 fbn7 cm7 cm7 ncgp7 ncgn7 ncgp7 ncgn7 pcgp7 pcgn7 bpcgp7 bpcgn7 stp7 stn7 sbp7 sbn7 lo hi hi lo vcmo vbn7 vbnc7 vbp7 vbpc7 vdd vss opencore
+xsmp7 stp7 stn7 sbp7 sbn7 vgp7 vgn7 vrin vrin vrefp vrefn vcmi lo lo hi hi hi lo vdd vss sampler
 xsrv7 vgp7 vgn7 outp7 outn7 cm7 vcmi vcmo vbn7 servo
-xldp7 outp7 vss cparasitic c=15f
-xldn7 outn7 vss cparasitic c=15f
+xchin7 vgp7 vgn7 inp7 inn7 hi lo vss column_chop_in
+xchout7 outp7 outn7 fbp7 fbn7 hi lo lo hi vdd vss column_chop_out
+xldp7 fbp7 vss cparasitic c=15f
+xldn7 fbn7 vss cparasitic c=15f
 vbkp7 bpcgp7 pcgp7 dc 0 ac 1
 vbkn7 bpcgn7 pcgn7 dc 0 ac -1
 ibkp7 0 pcgp7 dc 0 ac 0
@@ -152,11 +175,13 @@ ibkn7 0 pcgn7 dc 0 ac 0
 
 xbias8 iref8 vbn8 vbnc8 vbp8 vbpc8 vdd vss bias
 iref8 vdd iref8 10u
-xopen8 vgp8 vgn8 outp8 outn8 cm8 cm8 ncgp8 ncgn8 ncgp8 ncgn8 pcgp8 pcgn8 bpcgp8 bpcgn8 stp8 stn8 sbp8 sbn8 lo hi hi lo vcmo vbn8 vbnc8 vbp8 vbpc8 vdd vss opencore
-xsmp8 stp8 stn8 sbp8 sbn8 vgp8 vgn8 lo hi hi lo vcmi vrin vrefp vrefn vdd vss sampler
+xopen8 vgp8 vgn8 inp8 inn8 outp8 outn8 fbp8 fbn8 cm8 cm8 ncgp8 ncgn8 ncgp8 ncgn8 pcgp8 pcgn8 bpcgp8 bpcgn8 stp8 stn8 sbp8 sbn8 lo hi hi lo vcmo vbn8 vbnc8 vbp8 vbpc8 vdd vss opencore
+xsmp8 stp8 stn8 sbp8 sbn8 vgp8 vgn8 vrin vrin vrefp vrefn vcmi lo lo hi hi hi lo vdd vss sampler
 xsrv8 vgp8 vgn8 outp8 outn8 cm8 vcmi vcmo vbn8 servo
-xldp8 outp8 vss cparasitic c=15f
-xldn8 outn8 vss cparasitic c=15f
+xchin8 vgp8 vgn8 inp8 inn8 hi lo vss column_chop_in
+xchout8 outp8 outn8 fbp8 fbn8 hi lo lo hi vdd vss column_chop_out
+xldp8 fbp8 vss cparasitic c=15f
+xldn8 fbn8 vss cparasitic c=15f
 vbkp8 bpcgp8 pcgp8 dc 0 ac 1
 vbkn8 bpcgn8 pcgn8 dc 0 ac 1
 ibkp8 0 pcgp8 dc 0 ac 0
@@ -176,8 +201,8 @@ ibkn8 0 pcgn8 dc 0 ac 0
 .control
 * VOLTAGE INJECTION
 ac dec 20 1k 20G
-let tv2 = -v(outp2)/v(fbp2)
-let tv1 = -v(outp1)/v(fbp1)
+let tv2 = -v(outp2)/v(chp2)
+let tv1 = -v(outp1)/v(chp1)
 let tv3 = -v(cmx3)/v(cmo3)
 let tv4 = -v(cmx4)/v(cmo4)
 let tv5 = -v(bncgp5)/v(ncgp5)

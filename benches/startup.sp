@@ -5,7 +5,7 @@ Dercol startup: the column from a supply ramp with every node discharged, then i
 .param tper=15n
 .param tramp=200n
 .param trise0=500n
-.param trst=503n
+.param trst=496n
 .param ten_on={trise0 + 10.5n}
 .param ten_off={trise0 + osr*tper + 10.5n}
 
@@ -73,6 +73,9 @@ adecimator [clk_dig rst_dig en_dig d_dig] [dump_dig valid_dig] decimator_rtl
 .option reltol=1e-3
 
 .control
+* The decimator's XSPICE devices make ngspice cut trtol to 1 unless xtrtol is set. At tt and vin = 0.01 V trtol 7
+* halved the function run and moved two adjacent bits and the decoded input by 0.1 mV against trtol 1.
+set xtrtol=7
 save d db clk rst en vin_set xcol.outp xcol.outn vcmo
 tran 50p 1472n 0 50p uic
 

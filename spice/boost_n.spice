@@ -8,7 +8,7 @@ XMR3 ref vbn vss vss sg13_lv_nmos w=0.75u l=1u   ; 2.5 uA
 
 * SIDE P
 * The cascode source follows its gate, so the booster inverts from fp to cgp.
-XTP tp vbp vdd vdd sg13_lv_pmos w=3u l=0.5u   ; 3 uA
+XTP tp vbp vdd vdd sg13_lv_pmos w=5u l=0.5u   ; 5 uA, a faster booster against the settling doublet
 XIP ap fp tp tp sg13_lv_pmos w=2u l=0.13u
 XRP bp ref tp tp sg13_lv_pmos w=2u l=0.13u
 XDAP ap ap vss vss sg13_lv_nmos w=0.5u l=0.5u
@@ -19,7 +19,7 @@ XPCP cp cp vdd vdd sg13_lv_pmos w=3u l=0.5u
 XPOP cgp cp vdd vdd sg13_lv_pmos w=3u l=0.5u
 
 * SIDE N
-XTN tn vbp vdd vdd sg13_lv_pmos w=3u l=0.5u
+XTN tn vbp vdd vdd sg13_lv_pmos w=5u l=0.5u
 XIN an fn tn tn sg13_lv_pmos w=2u l=0.13u
 XRN bn ref tn tn sg13_lv_pmos w=2u l=0.13u
 XDAN an an vss vss sg13_lv_nmos w=0.5u l=0.5u

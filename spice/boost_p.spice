@@ -8,7 +8,7 @@ XMR3 rbot vbn vss vss sg13_lv_nmos w=1.2u l=1u
 
 * SIDE P
 * Short input devices keep their threshold high, so the inputs near vdd leave the diode loads saturated.
-XTP tp vbn vss vss sg13_lv_nmos w=0.9u l=1u   ; 3 uA
+XTP tp vbn vss vss sg13_lv_nmos w=1.5u l=1u   ; 5 uA
 XIP ap fp tp vss sg13_lv_nmos w=1.2u l=0.13u
 XRP bp ref tp vss sg13_lv_nmos w=1.2u l=0.13u
 XDAP ap ap vdd vdd sg13_lv_pmos w=1.6u l=0.5u
@@ -19,7 +19,7 @@ XNCP cp cp vss vss sg13_lv_nmos w=1u l=0.5u
 XNOP cgp cp vss vss sg13_lv_nmos w=1u l=0.5u
 
 * SIDE N
-XTN tn vbn vss vss sg13_lv_nmos w=0.9u l=1u
+XTN tn vbn vss vss sg13_lv_nmos w=1.5u l=1u
 XIN an fn tn vss sg13_lv_nmos w=1.2u l=0.13u
 XRN bn ref tn vss sg13_lv_nmos w=1.2u l=0.13u
 XDAN an an vdd vdd sg13_lv_pmos w=1.6u l=0.5u

@@ -1,4 +1,4 @@
-.subckt clkgen clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss
+.subckt clkgen clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop1b chop2 chop2b vdd vss
 
 * INPUT
 * clk reaches the phase 2 gate two delay cells late, so phi2 holds on past the
@@ -37,5 +37,26 @@ Xlead2 e2 t2 vdd vss sg13g2_dlygate4sd2_1
 Xf2 f2 e2 vdd vss sg13g2_inv_1
 Xphi2db phi2db e2 vdd vss sg13g2_inv_2
 Xphi2d phi2d f2 vdd vss sg13g2_inv_2
+
+* CHOP FLIP-FLOP
+* It toggles on phi1 delayed past the comparator decision, and rst clears it to the straight phase. rst changes
+* only while clk is low, so its release never meets this clock edge.
+Xrstb rstb rst vdd vss sg13g2_inv_1
+Xcd1 cd1 t1 vdd vss sg13g2_dlygate4sd3_1
+Xcd2 cd2 cd1 vdd vss sg13g2_dlygate4sd3_1
+Xcd3 cd3 cd2 vdd vss sg13g2_dlygate4sd3_1
+Xtoggle q qb cd3 qb rstb vdd vss sg13g2_dfrbp_1
+
+* CHOP NON-OVERLAP
+Xnc1 c1set q fc2 vdd vss sg13g2_nor2_1
+Xnc2 c2set qb fc1 vdd vss sg13g2_nor2_1
+Xfc1 fc1 chop1 vdd vss sg13g2_dlygate4sd2_1
+Xfc2 fc2 chop2 vdd vss sg13g2_dlygate4sd2_1
+Xc1a c1a c1set vdd vss sg13g2_inv_1
+Xchop1 chop1 c1a vdd vss sg13g2_inv_2
+Xchop1b chop1b c1set vdd vss sg13g2_inv_1
+Xc2a c2a c2set vdd vss sg13g2_inv_1
+Xchop2 chop2 c2a vdd vss sg13g2_inv_2
+Xchop2b chop2b c2set vdd vss sg13g2_inv_1
 
 .ends

@@ -11,13 +11,42 @@ XMP a onb b vdd sg13_lv_pmos w=12u l=0.13u ng=3
 XM a on b vss sg13_lv_nmos w=2u l=0.13u ng=2
 .ends column_topswitch
 
+* INPUT CHOPPER
+* a b are the summing islands (vgp vgn), c d the OTA inputs. The islands sit near 0.15 to 0.35 V, so NMOS alone
+* serves, and the switches carry only the OTA gate charge.
+.subckt column_chop_in a b c d straight crossed vss
+XS1 a straight c vss sg13_lv_nmos w=1u l=0.13u
+XS2 b straight d vss sg13_lv_nmos w=1u l=0.13u
+XC1 a crossed d vss sg13_lv_nmos w=1u l=0.13u
+XC2 b crossed c vss sg13_lv_nmos w=1u l=0.13u
+.ends column_chop_in
+
+* OUTPUT CHOPPER
+* a b are the OTA outputs, c d the Ci output plates (fbp fbn). The gates sit in the feedback path at mid-rail,
+* where ss_cold leaves both halves weak. At the sampling gate's width the holding loop lost 11 degrees of phase
+* margin at ss_cold, and at twice that width the junctions on outp and fbp slowed the integrating step.
+.subckt column_chop_out a b c d straight straightb crossed crossedb vdd vss
+XS1N a straight c vss sg13_lv_nmos w=9u l=0.13u ng=3
+XS1P a straightb c vdd sg13_lv_pmos w=18u l=0.13u ng=3
+XS2N b straight d vss sg13_lv_nmos w=9u l=0.13u ng=3
+XS2P b straightb d vdd sg13_lv_pmos w=18u l=0.13u ng=3
+XC1N a crossed d vss sg13_lv_nmos w=9u l=0.13u ng=3
+XC1P a crossedb d vdd sg13_lv_pmos w=18u l=0.13u ng=3
+XC2N b crossed c vss sg13_lv_nmos w=9u l=0.13u ng=3
+XC2P b crossedb c vdd sg13_lv_pmos w=18u l=0.13u ng=3
+.ends column_chop_out
+
 .subckt column vpix vrin vcallo vcalhi vrefp vrefn vcmi vcmo iref clk rst cal calsel d db vdd vss
 
 * CELLS
-xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss clkgen
+xclk clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop1b chop2 chop2b vdd vss clkgen
 xbias iref vbn vbnc vbp vbpc vdd vss bias
-xcore vgp vgn outp outn outp outn stp stn sbp sbn phi1 phi1b phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss core
-xcmp outp outn phi1 d db vdd vss comparator
+xcore vgp vgn inp inn outp outn fbp fbn stp stn sbp sbn phi1 phi1b phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss core
+xcmp fbp fbn phi1 d db vdd vss comparator
+
+* CHOPPERS
+xchin vgp vgn inp inn chop1 chop2 vss column_chop_in
+xchout outp outn fbp fbn chop1 chop1b chop2 chop2b vdd vss column_chop_out
 
 * INPUT MUX
 * static during a conversion, so series resistance only adds to the sampling time constant
@@ -54,11 +83,11 @@ xtdnh vrefn sbn dach dach_b vdd vss column_tgate
 xtdnl vrefp sbn dacl dacl_b vdd vss column_tgate
 
 * RESET
-* Ci loses its differential charge with the outputs shorted, while the inputs stay at vcmi
+* Ci loses its differential charge with its output plates shorted, while the islands stay at vcmi
 xirb rstb rst vdd vss sg13g2_inv_1
 XMRP vgp rst vcmi vss sg13_lv_nmos w=1u l=0.13u
 XMRN vgn rst vcmi vss sg13_lv_nmos w=1u l=0.13u
-xtro outp outn rst rstb vdd vss column_tgate
+xtro fbp fbn rst rstb vdd vss column_tgate
 
 * WIRE LOADS
 xcw1 sbp vss cparasitic c=3f
@@ -68,5 +97,9 @@ xcw4 stp vss cparasitic c=2f
 xcw5 stn vss cparasitic c=2f
 xcw6 d vss cparasitic c=3f
 xcw7 db vss cparasitic c=3f
+xcw8 inp vss cparasitic c=2f
+xcw9 inn vss cparasitic c=2f
+xcw10 fbp vss cparasitic c=3f
+xcw11 fbn vss cparasitic c=3f
 
 .ends column

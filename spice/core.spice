@@ -3,10 +3,10 @@
 .include boost_p.spice
 .include cmfb.spice
 
-.subckt core vgp vgn outp outn fbp fbn stp stn sbp sbn phi1 phi1b phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss
+.subckt core vgp vgn inp inn outp outn fbp fbn stp stn sbp sbn phi1 phi1b phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss
 
 * AMPLIFIER AND LOOPS
-xota vgp vgn outp outn cmc ncgp ncgn nfp nfn pcgp pcgn pfp pfn vbn vbp vdd vss ota
+xota inp inn outp outn cmc ncgp ncgn nfp nfn pcgp pcgn pfp pfn vbn vbp vdd vss ota
 xboostn nfp nfn ncgp ncgn vbn vbnc vbp vdd vss boost_n
 xboostp pfp pfn pcgp pcgn vbp vbpc vbn vdd vss boost_p
 xcmfb outp outn cmc vcmo vbn phi1 phi1b phi2 phi2b vdd vss cmfb
@@ -26,12 +26,4 @@ xcin1 vgn fbn cap_cmim w=4u l=4u
 xcin2 vgn fbn cap_cmim w=4u l=4u
 xcin3 vgn fbn cap_cmim w=4u l=4u
 xcin4 vgn fbn cap_cmim w=4u l=4u
-
-* WIRE LOADS
-xwgp vgp vss cparasitic c=3f
-xwgn vgn vss cparasitic c=3f
-xwop outp vss cparasitic c=5f
-xwon outn vss cparasitic c=5f
-xwbp sbp vss cparasitic c=5f
-xwbn sbn vss cparasitic c=5f
 .ends core

@@ -7,10 +7,12 @@ import pytest
 
 import bitstream
 import parabolic
+import test_timing
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
 PERIOD = 15e-9
+FUNCTION_START = 20e-9  # the first clk rise after rst falls in the timing record
 
 
 def modulate(vin, osr):
@@ -42,6 +44,8 @@ def write_run(folder, stem, bits, start, vin, word=None):
         word = parabolic.decimate(bits, len(bits))
     text = "".join(str(bit) for bit in bits)
     (folder / "decimator_word.txt").write_text(f"word {word}\nbits {text}\n")
+    if stem == "function":
+        test_timing.write(folder / "function_timing.txt", test_timing.waveforms(128))
 
 
 def run(script, folder):
@@ -58,14 +62,14 @@ def run(script, folder):
 
 def test_sampled_bits_are_the_ones_written(tmp_path):
     bits = modulate(0.1, 128)
-    write_run(tmp_path, "function", bits, 50e-9, 0.1)
+    write_run(tmp_path, "function", bits, FUNCTION_START, 0.1)
     columns = bitstream.read_wrdata(tmp_path / "function_bits.txt", ["d", "clk", "vin"])
-    assert bitstream.sample_bits(columns, 128, 50e-9, VDD) == bits
+    assert bitstream.sample_bits(columns, 128, FUNCTION_START, VDD) == bits
 
 
 @pytest.mark.parametrize("vin", [0.17, -0.15])
 def test_function_post_decodes_a_known_conversion(tmp_path, vin):
-    write_run(tmp_path, "function", modulate(vin, 128), 50e-9, vin)
+    write_run(tmp_path, "function", modulate(vin, 128), FUNCTION_START, vin)
     code, figures = run("function_post.py", tmp_path)
     assert code == 0
     assert figures["vin_mv"] == pytest.approx(1e3 * vin, abs=1.0)
@@ -75,7 +79,7 @@ def test_function_post_decodes_a_known_conversion(tmp_path, vin):
 
 def test_a_swapped_sign_shows(tmp_path):
     bits = modulate(0.1, 128)
-    write_run(tmp_path, "function", bits, 50e-9, -0.1)
+    write_run(tmp_path, "function", bits, FUNCTION_START, -0.1)
     code, figures = run("function_post.py", tmp_path)
     assert code == 0
     assert figures["error_pct"] == pytest.approx(50, abs=0.5)
@@ -92,13 +96,13 @@ def test_rtl_word_is_the_figure_and_python_stands_beside_it(tmp_path):
 
 
 def test_truncated_run_fails(tmp_path):
-    write_run(tmp_path, "function", modulate(0.1, 128)[:100], 50e-9, 0.1)
+    write_run(tmp_path, "function", modulate(0.1, 128)[:100], FUNCTION_START, 0.1)
     code, _ = run("function_post.py", tmp_path)
     assert code != 0
 
 
 def test_garbled_waveform_fails(tmp_path):
-    write_run(tmp_path, "function", modulate(0.1, 128), 50e-9, 0.1)
+    write_run(tmp_path, "function", modulate(0.1, 128), FUNCTION_START, 0.1)
     path = tmp_path / "function_bits.txt"
     lines = path.read_text().splitlines()
     lines[500] = "1.0e-9 x 2.0 3.0"
@@ -108,7 +112,7 @@ def test_garbled_waveform_fails(tmp_path):
 
 
 def test_missing_word_file_fails(tmp_path):
-    write_run(tmp_path, "function", modulate(0.1, 128), 50e-9, 0.1)
+    write_run(tmp_path, "function", modulate(0.1, 128), FUNCTION_START, 0.1)
     (tmp_path / "decimator_word.txt").unlink()
     code, _ = run("function_post.py", tmp_path)
     assert code != 0

@@ -1,49 +1,46 @@
 import math
+import shutil
 import subprocess
 import sys
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.special import sici
 
 import noise_post
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+KNOWN = CASES / "noise_known"
+CLOCK_HZ = 66.7e6
 
 
-def write_flicker(path, amplitude, gain, frequencies):
-    """One flicker term with an output density of amplitude**2 / f (V2/Hz) and the given signal gain."""
-    output = amplitude / np.sqrt(frequencies)
-    rows = ["frequency onoise_spectrum inoise_spectrum n.xm1_flicker n.xm1_thermal"]
-    for f, value in zip(frequencies, output):
-        rows.append(f"{f:.9e} {value:.9e} {value / gain:.9e} {value:.9e} {0.0:.9e}")
-    path.write_text("\n".join(rows) + "\n")
+def squared_weights(osr):
+    """Sum of the squared weights in exact arithmetic, from h[n] = OSR + n(OSR-1) - n^2."""
+    weights = [osr + n * (osr - 1) - n * n for n in range(osr)]
+    return Fraction(sum(w * w for w in weights), sum(weights) ** 2)
 
 
-def test_sampled_ktc_at_85c_by_hand():
-    # 2 kT / Cs with Cs = 49 fF at 85 C is 2.018e-7 V2, times 6 / (5 OSR) at OSR 1000
-    ktc, thermal, flicker, total = noise_post.input_noise(0.0, 0.0, 49e-15, 85.0)
-    assert ktc == pytest.approx(242.2, rel=2e-3)
-    assert thermal == 0 and flicker == 0
-    assert total == pytest.approx(math.sqrt(242.2), rel=2e-3)
+def sampled_one_over_f(osr, low, high, chopped):
+    """Variance of sum w[n] c[n] x[n] for x sampled from a 1/f density between low and high, in the time domain.
+
+    The autocorrelation of the sampled sequence is the cosine integral Ci(2 pi high k / fs) - Ci(2 pi low k / fs).
+    """
+    taps = np.array([osr + n * (osr - 1) - n * n for n in range(osr)], dtype=float)
+    taps /= taps.sum()
+    if chopped:
+        taps *= (-1.0) ** np.arange(osr)
+    lag = np.arange(1, osr, dtype=float)
+    covariance = sici(2 * math.pi * high * lag / CLOCK_HZ)[1] - sici(2 * math.pi * low * lag / CLOCK_HZ)[1]
+    variance = math.log(high / low) * np.dot(taps, taps)
+    for k in range(1, osr):
+        variance += 2 * covariance[k - 1] * np.dot(taps[:-k], taps[k:])
+    return variance
 
 
-def test_white_parts_get_the_filter_gain_and_flicker_does_not():
-    ktc, thermal, flicker, total = noise_post.input_noise(1e-9, 5000.0, 49e-15, 85.0)
-    assert thermal == pytest.approx(6.0)
-    assert flicker == pytest.approx(1000.0)
-    assert total == pytest.approx(math.sqrt(ktc + 6.0 + 1000.0))
-
-
-def test_flicker_band_integral(tmp_path):
-    # input density (1e-6)**2 / f over 50 Hz to 33.3 kHz integrates to 1e-12 ln(666)
-    frequencies = np.logspace(math.log10(50), math.log10(33.3e3), 400)
-    write_flicker(tmp_path / "noise_flicker.txt", amplitude=0.5e-6, gain=0.5, frequencies=frequencies)
-    power = noise_post.flicker_power(tmp_path / "noise_flicker.txt")
-    assert power == pytest.approx(1e-12 * math.log(33.3e3 / 50), rel=1e-3)
-
-
-def run(folder):
+def run_post(folder):
     return subprocess.run(
         [sys.executable, str(ROOT / "python" / "noise_post.py")],
         cwd=ROOT,
@@ -53,24 +50,118 @@ def run(folder):
     )
 
 
-def test_whole_post_prints_the_estimate(tmp_path):
-    frequencies = np.logspace(math.log10(50), math.log10(33.3e3), 100)
-    write_flicker(tmp_path / "noise_flicker.txt", amplitude=0.5e-6, gain=0.5, frequencies=frequencies)
-    (tmp_path / "noise_parts.txt").write_text("5000 300 49.2\n")
-    result = run(tmp_path)
-    assert result.returncode == 0
-    lines = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert float(lines["thermal_part_uv2"]) == pytest.approx(6.0)
-    assert "estimate" in result.stdout
+def figures(stdout):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in stdout.splitlines() if " = " in line)}
 
 
-def test_garbled_parts_fail(tmp_path):
-    frequencies = np.logspace(2, 4, 20)
-    write_flicker(tmp_path / "noise_flicker.txt", amplitude=1e-6, gain=0.5, frequencies=frequencies)
-    (tmp_path / "noise_parts.txt").write_text("5000 nan\n")
-    assert run(tmp_path).returncode != 0
+# WHITE NOISE
+@pytest.mark.parametrize("osr", [64, 128, 1000])
+def test_noise_gain_is_the_sum_of_squared_weights(osr):
+    assert noise_post.noise_gain(osr) == pytest.approx(float(squared_weights(osr)), rel=1e-12)
+    assert noise_post.noise_gain(osr) == pytest.approx(6 / (5 * osr), rel=0.03)
 
 
-def test_missing_spectra_fail(tmp_path):
-    (tmp_path / "noise_parts.txt").write_text("5000 300 49.2\n")
-    assert run(tmp_path).returncode != 0
+@pytest.mark.parametrize("osr", [64, 128, 1000])
+@pytest.mark.parametrize("chopped", [False, True])
+def test_flat_spectrum_through_the_filter(osr, chopped):
+    # A flat density over four clock periods, aliased onto the samples, is white with variance density * 4 fs.
+    frequency = np.geomspace(50, 4 * CLOCK_HZ, 60)
+    density = np.full_like(frequency, 1e-16)
+    power = noise_post.filtered_power(frequency, density, osr, chopped=chopped)
+    assert power == pytest.approx(1e-16 * 4 * CLOCK_HZ * float(squared_weights(osr)), rel=1e-3)
+
+
+# CHOP SEQUENCE
+@pytest.mark.parametrize("osr", [64, 128, 1000])
+def test_chopped_constant_sums_to_zero(osr):
+    chop = noise_post.chop_sequence(osr)
+    assert chop[0] == 1 and chop[1] == -1
+    assert int(np.dot(noise_post.parabolic.weights(osr), chop.astype(np.int64))) == 0
+    assert noise_post.response(np.array([0.0]), osr, chopped=True)[0] < 1e-20
+    assert noise_post.response(np.array([0.0]), osr, chopped=False)[0] == pytest.approx(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("osr", [128, 1000])
+def test_one_over_f_chopped_against_the_time_domain(osr):
+    frequency = np.geomspace(50, 5e9, 81)
+    density = 1e-9 / frequency
+    plain = noise_post.filtered_power(frequency, density, osr, chopped=False)
+    chopped = noise_post.filtered_power(frequency, density, osr, chopped=True)
+    plain_expected = 1e-9 * sampled_one_over_f(osr, 50, 5e9, chopped=False)
+    chopped_expected = 1e-9 * sampled_one_over_f(osr, 50, 5e9, chopped=True)
+    assert plain == pytest.approx(plain_expected, rel=1e-3)
+    assert chopped == pytest.approx(chopped_expected, rel=1e-3)
+    assert chopped / plain == pytest.approx(chopped_expected / plain_expected, rel=2e-3)
+    assert chopped / plain < 0.01
+
+
+def test_fold_into_the_first_half_period():
+    folded = noise_post.fold(np.array([0.0, 10e6, 60e6, 66.7e6, 100.05e6, 133.4e6 + 5e6]))
+    assert folded == pytest.approx([0.0, 10e6, 6.7e6, 0.0, 33.35e6, 5e6], abs=1e-3)
+
+
+# PARTS BY HAND
+def test_ktc_part_by_hand():
+    # 2 kT / Cs = 2.01828e-7 V2 at 85 C and 49 fF, times 1.198804e-3 at OSR 1000
+    assert noise_post.ktc_part(49e-15, 85.0) == pytest.approx(2.41953e-10, rel=1e-4)
+
+
+def test_swap_part_by_hand():
+    # (2 x 30 / 49)^2 = 1.499375, times 4e-7 V2 and 1.198804e-3
+    assert noise_post.swap_part(4e-7, 49e-15, 30e-15) == pytest.approx(7.18985e-10, rel=1e-4)
+
+
+def test_known_case():
+    parts = noise_post.estimate(KNOWN, 85.0)
+    gain = float(squared_weights(1000))
+    assert (parts["cs_ff"], parts["cg_ff"]) == pytest.approx((49.0, 30.0))
+    assert parts["ktc"] == pytest.approx(2.41953e-10, rel=1e-4)
+    assert parts["white"] == pytest.approx(3e-7 * gain, rel=1e-6)
+    assert parts["swap"] == pytest.approx(7.18985e-10, rel=1e-4)
+    # the amplifier's flicker is chopped and the switch's is not
+    flicker = (1e-9 * sampled_one_over_f(1000, 50, 5e9, chopped=True)
+               + 1e-12 * sampled_one_over_f(1000, 50, 5e9, chopped=False))
+    assert parts["flicker"] == pytest.approx(flicker, rel=2e-3)
+
+
+def test_whole_post_prints_the_estimate():
+    result = run_post(KNOWN)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    parts = noise_post.estimate(KNOWN, 85.0)
+    total = math.sqrt(sum(parts[name] for name in ("ktc", "white", "flicker", "swap")))
+    assert printed["input_uv"] == pytest.approx(1e6 * total, rel=1e-3)
+    assert printed["swap_uv2"] == pytest.approx(719.0, rel=1e-3)
+    assert "estimate" in result.stdout and "periodic noise" in result.stdout
+
+
+# INPUTS THAT MUST FAIL
+def broken_case(tmp_path, name, replacement=None):
+    folder = tmp_path / "case"
+    shutil.copytree(KNOWN, folder)
+    target = folder / name
+    target.unlink()
+    if replacement is not None:
+        shutil.copy(CASES / replacement, target)
+    return folder
+
+
+def test_missing_spectrum_fails(tmp_path):
+    result = run_post(broken_case(tmp_path, "noise_flicker.txt"))
+    assert result.returncode != 0 and "error" in result.stderr
+
+
+def test_garbled_spectrum_fails(tmp_path):
+    result = run_post(broken_case(tmp_path, "noise_flicker.txt", "noise_flicker_garbled.txt"))
+    assert result.returncode != 0 and "error" in result.stderr
+
+
+def test_negative_noise_fails(tmp_path):
+    result = run_post(broken_case(tmp_path, "noise_holding.txt", "noise_holding_negative.txt"))
+    assert result.returncode != 0 and "error" in result.stderr
+
+
+def test_capacitance_out_of_range_fails(tmp_path):
+    result = run_post(broken_case(tmp_path, "noise_capacitors.txt", "noise_capacitors_out_of_range.txt"))
+    assert result.returncode != 0 and "error" in result.stderr

@@ -27,6 +27,7 @@ lists the noise row, which is missed, and the rows and parts that are not built 
 snr, agreement and fpn commands, the decimator's flow, the drawn core, the calibration trim and the planted faults).
 Nothing is signed off.
 
+<!-- BEGIN RESULTS TABLE -->
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
 | function_tt | at most 1.5 % FS | 0.5896 % FS | tt vin=0.17 | schematic | met |
@@ -64,6 +65,7 @@ Nothing is signed off.
 | comparator_hysteresis | at most 20 mV | 0.04883 mV | tt | schematic | met |
 | comparator_delay | at most 3 ns | 1.326 ns | ss_cold | schematic | met |
 | comparator_offset | at most 50 mV | 29.51 mV | tt, 3sigma of 30 samples | schematic | met |
+<!-- END RESULTS TABLE -->
 
 The noise figure is an estimate from .noise plus sampled kTC, since ngspice has no periodic noise analysis. It misses
 the 60 uV row by a wide margin because flicker noise of the OTA dominates. The extracted rows (dc_gain,
