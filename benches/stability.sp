@@ -262,12 +262,16 @@ let t7 = ({$vplot}.tv7*ti7-1)/({$vplot}.tv7+ti7+2)
 let t8 = ({$vplot}.tv8*ti8-1)/({$vplot}.tv8+ti8+2)
 
 * PHASE MARGINS
-* A failed measure leaves the sentinel in place, and its figure is then not printed.
+* A failed measure leaves the sentinel in place, and its figure is then not printed. The continuous phase can start
+* a turn away at 1 kHz, so each margin is taken modulo 360 degrees.
 foreach k 2 1 3 4 5 6 7 8
   let m$k = mag(t$k)
   let p$k = 180+cph(t$k)*180/pi
   let pm$k = -999
   meas ac pm$k find p$k when m$k=1 fall=1 > /dev/null
+  if pm$k > -999
+    let pm$k = pm$k - 360*floor((pm$k + 180)/360)
+  end
 end
 let dc2 = mag(t2[0])
 let dc5 = mag(t5[0])

@@ -14,8 +14,8 @@ DEVICES = """
 MT    pmos 50   0.5  10 tail vbp vdd vdd
 M1    pmos 20   0.25 5  nfp inp tail tail
 M2    pmos 20   0.25 5  nfn inn tail tail
-MS1   nmos 10.2 1    3  nfp vbn vss vss
-MS2   nmos 10.2 1    3  nfn vbn vss vss
+MS1   nmos 9.45 1    3  nfp vbn vss vss
+MS2   nmos 9.45 1    3  nfn vbn vss vss
 MC1   nmos 7.5  1    2  nfp cmc vss vss
 MC2   nmos 7.5  1    2  nfn cmc vss vss
 MN1   nmos 10   0.5  2  outp ncgp nfp vss
@@ -89,8 +89,8 @@ C.S8P pmos 1    0.13 1  rbn phi1b cmc vdd
 CAPACITORS = {
     "CSP": (4, "stp", "sbp"), "CSN": (4, "stn", "sbn"),
     "CIP": (4, "vgp", "fbp"), "CIN": (4, "vgn", "fbn"),
-    "N.CCP": (5.5, "ncgp", "vss"), "N.CCN": (5.5, "ncgn", "vss"),
-    "P.CCP": (5.5, "pcgp", "vss"), "P.CCN": (5.5, "pcgn", "vss"),
+    "N.CCP": (8, "ncgp", "vss"), "N.CCN": (8, "ncgn", "vss"),
+    "P.CCP": (8, "pcgp", "vss"), "P.CCN": (8, "pcgn", "vss"),
     "C.CCP": (3, "outp", "cmc"), "C.CCN": (3, "outn", "cmc"),
     "C.CRP": (2, "rtp", "rbp"), "C.CRN": (2, "rtn", "rbn"),
     "DUMMY": (4, "vss", "vss"),
@@ -246,7 +246,7 @@ rows = [
     mos_row("sources", [("ntap", "vdd")] + matched("MP1", "MP2") + [("ntap", "vdd")] + matched("MQ1", "MQ2")
             + [("ntap", "vdd")] + single(*(name for name in switches if devices[name][0] == "pmos"))
             + [("ntap", "vdd")] + single("MT") + [("ntap", "vdd")]),
-    cap_row("loop_caps", [name for name in CAPACITORS if "." in name], 7.5),
+    cap_row("loop_caps", [name for name in CAPACITORS if "." in name], 10.5),
     mos_row("sinks", [("ptap", "vss")] + matched("MS1", "MS2") + [("ptap", "vss")] + matched("MC1", "MC2")
             + matched("MN1", "MN2") + [("ptap", "vss")]
             + single(*(name for name in switches if devices[name][0] == "nmos")) + [("ptap", "vss")]),

@@ -31,6 +31,6 @@ XNON cgn cn vss vss sg13_lv_nmos w=1u l=0.5u
 
 * COMPENSATION
 * The output pole is set well below the mirror poles, which keeps the booster loop damped and the settling tail at ss_cold short.
-XCCP cgp vss cap_cmim w=5.5u l=5.5u
-XCCN cgn vss cap_cmim w=5.5u l=5.5u
+XCCP cgp vss cap_cmim w=8u l=8u
+XCCN cgn vss cap_cmim w=8u l=8u
 .ends boost_p
