@@ -77,6 +77,7 @@ results:
 	python3 python/results_table.py build/signoff/dercol
 
 # REFERRAL CHECK
+# The patch puts the source into the core's schematic, so the check runs on the schematic core.
 # The integrator must step by Cs/Ci times 2 mV a cycle with the chop phases held, and drift less than a tenth of
 # that over each pair of cycles while they toggle. The first two cycles after rst are both straight, so the pairs
 # start from the second cycle, where both ends of a pair hold the same chop state.
@@ -96,7 +97,7 @@ referral:
 	done
 	cd build/referral/offset && patch -p1 < tests/cases/referral_offset.patch
 	for copy in base offset; do for toggle in 0 1; do \
-	  (cd build/referral/$$copy && signoff sim signoff/referral.toml referral --corner tt --at toggle=$$toggle \
+	  (cd build/referral/$$copy && signoff sim signoff/referral.toml referral --corner tt --at toggle=$$toggle --schematic \
 	    --out $(abspath $(REFERRAL_OUT))/$$copy-$$toggle -j $(REFERRAL_JOBS)) || exit 1; \
 	done; done
 	for toggle in 0 1; do \
@@ -124,6 +125,7 @@ referral:
 # the corner's own temperature.
 CROSSINGS := ss_hot:85 ff_low_hot:85 ff_cold:-20 ss_passives_fast:-20 ff_passives_slow:85
 CROSSING_BENCHES := gain stability settle noise clkgen comparator power
+CROSSINGS_JOBS ?= 4
 
 .PHONY: crossings
 # A crossing whose run fails is reported and the others still run, and the target then exits non-zero.
@@ -132,6 +134,6 @@ crossings: rtl layout
 	status=0; for crossing in $(CROSSINGS); do \
 	  corner=$${crossing%%:*}; temp=$${crossing##*:}; \
 	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --at temp=$$temp \
-	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
+	    --out build/crossings/$$corner -j $(CROSSINGS_JOBS) > build/crossings/$$corner.log 2>&1 || status=1; \
 	  grep -E '^row |^[a-z]+ [a-z_]+ temp=' build/crossings/$$corner.log; \
 	done; exit $$status

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
-A second reading of the plan and the specification added case S1. Each finding is kept below with its failing case,
+A second reading of the plan and the specification added case S1. The chopper and the noise method were reviewed
+in a second round (R15 to R19), and a reading of the first column and its runs found cases L1 to L9. Each finding is kept below with its failing case,
 its severity, the fix now in the design, and the bench, test or run that covers it. Where the covering part is not
 built yet, the entry names the part that will carry it, and signoff/pending lists that part.
 
@@ -112,3 +113,104 @@ built yet, the entry names the part that will carry it, and signoff/pending list
        calibration levels: 1.27% of full scale at +-0.2 V with DAC levels of +-0.2 V, 0.002% with +-0.22 V; the
        function bench decodes at 0.22 V; the fpn residual at both ends of full scale is for the fpn command, not
        built yet
+   * - R15
+     - The chopper switches take the settling margin: about 5 fF more on each summing island and a mid-rail
+       transmission gate with about 20 fF in the feedback path at the output, against 94 ps of margin at ss_cold and
+       85 C.
+     - serious
+     - The settle bench runs with the column's chopper cells and a swap before the step. The OTA has 25% more
+       current and gm (tail 50 uA, sinks 62.5 uA), the boosters 5 uA a side, and the output chopper gates are
+       9u/18u. The settling row is missed on the extracted core (see signoff/pending), and the schematic keeps no
+       25% margin at every corner.
+     - settle bench, row settling; the figures and the three attempts are in signoff/pending and doc/failures.md
+   * - R16
+     - With the bits forced, a constant per-cycle model error d grows to about 125 d over 128 cycles, so the 5 mV
+       agreement row allows 40 uV a cycle. Each chop swap moves the OTA input capacitance between the islands.
+     - serious
+     - The model takes its leakage from a transistor hold run with the chop swaps.
+     - agreement command, not built yet
+   * - R17
+     - Decoding with 0.2 V while the DAC is 0.22 V puts vin = 0.17 V 3.9% of full scale off.
+     - serious
+     - The decode uses 0.22 V, given once in python/parabolic.py.
+     - function bench, rows function_tt and function; tests/test_parabolic.py
+   * - R18
+     - Each swap hands the OTA input capacitance Cg from one island to the other and keeps the noise frozen on the OTA
+       inputs, weighted by 2Cg/Cs, and the chopped flicker residue sits near fs/2 and its odd multiples.
+     - minor
+     - The noise estimate adds the swap term and runs the flicker spectrum up to a few GHz through the chopped
+       filter response.
+     - noise bench and python/noise_post.py, which prints the kTC, white, flicker and swap parts;
+       tests/test_noise_post.py
+   * - R19
+     - A rst released 3 ns after a clk rise races the chop flip-flop's clock edge in phi1, so the first chop sign
+       differs by corner.
+     - minor
+     - rst changes only while clk is low in every bench (180 ns in the function deck, 496 ns in the startup deck,
+       25 ns in the clkgen bench), and rst clears the chop flip-flop to chop1.
+     - function and startup benches; the function post fails when chop1 is not on at the first clk rise after rst
+   * - L1
+     - The noise bench referred the output noise back through Cs/Ci, which overstates the OTA's share by
+       (Ci+Cs+Cp)/Cs, 3.4 to 3.8, because the output also carries the summing-node noise times the static noise gain.
+     - serious
+     - The estimate follows the charge: the noise across Cs in the integrating state refers to the input with unit
+       gain. A transient check with a 2 mV source in series with one OTA input (patch tests/cases/referral_offset.patch
+       on a copy, `make referral`) confirms the referral.
+     - noise bench; `make referral`, run once outside CI at tt on the schematic core of this design on 2026-12-22:
+       with the chop phases held the integrator stepped 1.055 to 1.059 mV a cycle against 1.0 mV +-10%, and
+       chopping, the drift over each pair of cycles was 0.027 to 0.037 mV against 0.1 mV. The 5 to 6% excess was
+       not broken down.
+   * - L2
+     - At ss_cold the comparator decision reached d 3.44 ns after the clk rise, and no row held it. The chop swap adds
+       a second timing in phi1.
+     - serious
+     - Project rows on the function bench: chop_after_decision (at least 0.5 ns), chop_before_phi2 (at least 3 ns)
+       and d_before_register (at least 0.5 ns), each the least over the 128 cycles from the first one.
+     - function bench, python/timing.py, tests/test_timing.py
+   * - L3
+     - The settle bench started its step from a reset integrator, where the OTA gain is highest, with no swap before
+       it.
+     - minor
+     - The step starts from a preset state after a chop swap in the phi1 before it and ends at about +-0.28 V.
+     - settle bench
+   * - L4
+     - A clean-clone CI run took 24.9 minutes and 191 CPU-minutes on one machine of this kind, with 100 CPU-minutes in
+       the nine function runs and 48 in the comparator's 30 offset samples.
+     - serious
+     - The comparator offset has its own short deck (one 8-step search a sample), and the d_cosim decks set xtrtol 7.
+     - README, run times, from the CI run recorded there
+   * - L5
+     - The boosters cross over at 80 to 112 MHz, below the main loop, so only the settle row's long window covers the
+       doublet.
+     - minor
+     - The settle row reads the error from the close of the window to 48 ns after the step. On the extracted core the
+       boosters ring at about 140 MHz, and that tail is what misses the row.
+     - settle bench; signoff/pending
+   * - L6
+     - The stability bench built its own copy of the core, so a change to core.spice or the drawn core never reached
+       the phase margin row, and the settle bench defined a second sampler.
+     - serious
+     - The integrating and holding loops are broken at the core cell's own outputs, with the choppers in the loop,
+       on the extracted core. The booster and CMFB loops stay on the blocks. Every bench uses benches/sampler.inc.
+     - stability bench, rows phase_margin, cm_phase_margin, booster_n_phase_margin and booster_p_phase_margin
+   * - L7
+     - After reset the first decision is taken on a zero state, and in one slow-corner run d settled 0.2 ns before
+       the falling edge where the decimator registers it.
+     - serious
+     - The d_before_register row holds from the first cycle after rst. The chopped column's first decision sees the
+       charge left by the reset switches, so no change to the comparator was needed.
+     - function bench, row d_before_register
+   * - L8
+     - The function deck started converting while the output common mode was still coming down from its operating
+       point.
+     - minor
+     - rst is held to 180 ns, and the deck prints the common-mode error at the first decision (start_cm_error_mv).
+       The CMFB's equilibrium was also off centre after the OTA's scale-up, and the sinks were recentred.
+     - function bench, start_cm_error_mv; startup bench, row startup_cm
+   * - L9
+     - The README's results were copied by hand and drifted from the run.
+     - minor
+     - The results table is generated from the sign-off run's spec/values.csv and report.json by
+       python/results_table.py (`make results`).
+     - tests/test_results_table.py
+

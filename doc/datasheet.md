@@ -55,8 +55,9 @@ calibration frame with cal asserted, because a conversion does not fit in the ro
 
 ## Performance
 
-The figures come from the sign-off run named in the README (commit 8ac9305), on schematic netlists with
-estimated wire loads. No layout is drawn yet, so none is extracted.
+The figures come from the sign-off run of commit 8ac9305, on schematic netlists with estimated wire loads, and
+describe the column before its OTA was chopped and its core drawn. The README's generated table holds the figures
+of the chopped column, and this datasheet has not been brought up to date with them.
 
 Decoded input of one 128-cycle conversion through the decimator RTL, before trim (function bench):
 

@@ -79,3 +79,43 @@ of the named bench.
 - **Column transient too slow.** The first 128-cycle function run at tt took 9.9 CPU-minutes at reltol 1e-4, against
   6 minutes planned. The column decks set reltol 1e-3 and a 50 ps bound on the time step. At tt and vin = 0.01 V the
   128 bits were the same as with 1e-4, and the run took 4.6 minutes.
+
+## Chopper and the drawn core
+
+Figures in this section are from single `signoff sim` runs of the named bench in the working tree, on the schematic
+unless they say extracted.
+
+- **Chop swap on the comparator's heels.** With two delay cells between phi1 and the chop flip-flop, the clkgen bench
+  put the start of the swap 3.53 ns after the clk rise at ss_cold, 0.09 ns after the comparator's 3.44 ns decision. A
+  third sg13g2_dlygate4sd3_1 moved it to 3.97 ns. The chop gap was 0.199 ns at ff_hot with sg13g2_dlygate4sd1_1 in
+  the chop non-overlap, and the sg13g2_dlygate4sd2_1 cells give 0.24 ns.
+- **Function deck operating point at ss_cold.** The operating point failed once the chop flip-flop and its NOR latch
+  were in the column. Guesses for the cleared flip-flop (chop1 on) in benches/column_bench.inc let it converge.
+- **A comparison read as a redirect.** The function deck's `let decide = outa*(outa < outb) + ...` made ngspice write a
+  file named `outb)`, and the run ended without its timing record after 12 CPU-minutes. decide is now
+  0.5 (outa + outb - |outa - outb|).
+- **Settling lost to the chopper.** With the output chopper at the sampling gate's size and the first-cut boosters,
+  the settle bench gave 0.34% at ss_cold and 85 C. Twice the gate width gave 0.096%, and boosters at 5 uA a side
+  (from 3 uA) with the narrow gates gave 0.024%. Both together gave 0.33% again, because the wide gates' junctions
+  load outp and fbp. With the narrow gates the holding loop's phase margin fell to 48 degrees at ss_cold and -20 C, so
+  the gates are 9u/18u, which gave 54.9 degrees on the extracted core with the first booster capacitors and 60.1
+  degrees with the 8u ones.
+- **Extracted core settles slowly.** The first drawn core carried 1614 fF of wiring, and the extracted settle bench
+  gave 1.2%. Moving every wiring capacitor to ground left 1.3%, and removing all of them gave 0.124%, so the load and
+  not the coupling or the drawn devices is the cause. The boosters ring at about 140 MHz with 20 to 25 fF more on each
+  folding node and booster output. Three attempts are recorded in signoff/pending: a second layout cut (553 fF), booster
+  compensation and current swept on the extracted netlist (3.5u to 14u, 0.6 to 2 times the tail), which chose 8u at
+  5 uA, and a third layout cut (549 fF), which did not shorten the folding-node spans.
+- **Device probes on the extracted core.** The extraction numbers its devices, so the gain bench's headroom probes and
+  the settle bench's cascode current stopped the runs. The benches now read only nets, and the settle bench's boost_n
+  swing stands for the cascode current. The noise post took its chopped devices by block name and now takes every
+  device inside the core instance.
+- **Phase margins a turn away.** With the 8u booster capacitors the continuous phase of the integrator loops started
+  360 degrees away at 1 kHz, and the stability bench printed 433 degrees. Margins are now taken modulo 360 degrees.
+- **Output common mode off centre after the scale-up.** The CMFB's DC equilibrium held the output common mode 3 to
+  19 mV low at 27 C with 10.2u sinks, and 27 mV low at ss_cold and -20 C during reset (63 mV on the extracted core).
+  9.45u sinks centre it within -11 to +9 mV over every corner and temperature.
+- **Slower function runs.** The chopped column took 12 CPU-minutes for one 128-cycle run at tt, against 4.5 before.
+  ngspice cuts trtol to 1 in any deck with XSPICE devices, and `set xtrtol=7` halved the run. At tt and vin = 0.01 V it
+  moved two adjacent bits and the decoded input by 0.1 mV against trtol 1.
+
