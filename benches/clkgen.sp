@@ -20,8 +20,8 @@ Xdut clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop1b chop2 
 * OPERATING POINT
 * clk starts low and rst high, so phi2 is on and the chop flip-flop is clear. Without these guesses the operating
 * point of the latch failed at ss with fast passives and -20 C.
-.nodeset v(phi1)=0 v(phi1d)=0 v(phi1b)={vdd} v(phi1db)={vdd} v(phi2)={vdd} v(phi2d)={vdd} v(phi2b)=0 v(phi2db)=0
-.nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(chop1)={vdd} v(chop1b)=0 v(chop2)=0 v(chop2b)={vdd}
+.nodeset v(phi1)=0 v(phi1d)=0 v(phi1b)=1.2 v(phi1db)=1.2 v(phi2)=1.2 v(phi2d)=1.2 v(phi2b)=0 v(phi2db)=0
+.nodeset v(xdut.q)=0 v(xdut.qb)=1.2 v(chop1)=1.2 v(chop1b)=0 v(chop2)=0 v(chop2b)=1.2
 
 * LOADS
 .include benches/phase_loads.inc

@@ -45,8 +45,9 @@ xical cal cal_s vddb 0 sg13g2_inv_1
 xicalsel calsel calsel_s vddb 0 sg13g2_inv_1
 
 * OPERATING POINT
+* The guesses are plain numbers, because ngspice refused expressions in .nodeset in the sign-off fault runs.
 * clk starts low, so phi2 is on. Without these guesses for the clkgen latch the operating point failed at ss_cold.
-.nodeset v(xcol.phi1)=0 v(xcol.phi1d)=0 v(xcol.phi1b)={vdd} v(xcol.phi1db)={vdd}
-.nodeset v(xcol.phi2)={vdd} v(xcol.phi2d)={vdd} v(xcol.phi2b)=0 v(xcol.phi2db)=0
+.nodeset v(xcol.phi1)=0 v(xcol.phi1d)=0 v(xcol.phi1b)=1.2 v(xcol.phi1db)=1.2
+.nodeset v(xcol.phi2)=1.2 v(xcol.phi2d)=1.2 v(xcol.phi2b)=0 v(xcol.phi2db)=0
 * rst is high at the start, so the chop flip-flop is clear and chop1 is on
-.nodeset v(xcol.xclk.q)=0 v(xcol.xclk.qb)={vdd} v(xcol.chop1)={vdd} v(xcol.chop1b)=0 v(xcol.chop2)=0 v(xcol.chop2b)={vdd}
+.nodeset v(xcol.xclk.q)=0 v(xcol.xclk.qb)=1.2 v(xcol.chop1)=1.2 v(xcol.chop1b)=0 v(xcol.chop2)=0 v(xcol.chop2b)=1.2

@@ -34,8 +34,8 @@ egn vgn 0 value={v(vcmi)-0.5e-4*v(servo)}
 ecm xcore.cmc 0 value={v(vbn)+0.5*(v(outp)+v(outn))-v(vcmo)}
 
 * START POINT
-.nodeset v(outp)=0.6 v(outn)=0.6 v(xcore.nfp)=0.24 v(xcore.nfn)=0.24 v(xcore.pfp)={vdd-0.15} v(xcore.pfn)={vdd-0.15}
-.nodeset v(xcore.ncgp)=0.64 v(xcore.ncgn)=0.64 v(xcore.pcgp)={vdd-0.63} v(xcore.pcgn)={vdd-0.63}
+.nodeset v(outp)=0.6 v(outn)=0.6 v(xcore.nfp)=0.24 v(xcore.nfn)=0.24 v(xcore.pfp)=1.05 v(xcore.pfn)=1.05
+.nodeset v(xcore.ncgp)=0.64 v(xcore.ncgn)=0.64 v(xcore.pcgp)=0.57 v(xcore.pcgn)=0.57
 
 .control
 save outp outn servo

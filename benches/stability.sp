@@ -189,14 +189,14 @@ ibkn8 0 pcgn8 dc 0 ac 0
 
 * START POINT
 * Guesses near the working point help the operating point of eight loops at once.
-.nodeset v(outp2)=0.6 v(outn2)=0.6 v(xcore2.nfp)=0.24 v(xcore2.nfn)=0.24 v(xcore2.pfp)={vdd-0.15} v(xcore2.pfn)={vdd-0.15} v(xcore2.ncgp)=0.64 v(xcore2.ncgn)=0.64 v(xcore2.pcgp)={vdd-0.63} v(xcore2.pcgn)={vdd-0.63}
-.nodeset v(outp1)=0.6 v(outn1)=0.6 v(xcore1.nfp)=0.24 v(xcore1.nfn)=0.24 v(xcore1.pfp)={vdd-0.15} v(xcore1.pfn)={vdd-0.15} v(xcore1.ncgp)=0.64 v(xcore1.ncgn)=0.64 v(xcore1.pcgp)={vdd-0.63} v(xcore1.pcgn)={vdd-0.63}
-.nodeset v(outp3)=0.6 v(outn3)=0.6 v(xopen3.nfp)=0.24 v(xopen3.nfn)=0.24 v(xopen3.pfp)={vdd-0.15} v(xopen3.pfn)={vdd-0.15} v(ncgp3)=0.64 v(ncgn3)=0.64 v(pcgp3)={vdd-0.63} v(pcgn3)={vdd-0.63}
-.nodeset v(outp4)=0.6 v(outn4)=0.6 v(xopen4.nfp)=0.24 v(xopen4.nfn)=0.24 v(xopen4.pfp)={vdd-0.15} v(xopen4.pfn)={vdd-0.15} v(ncgp4)=0.64 v(ncgn4)=0.64 v(pcgp4)={vdd-0.63} v(pcgn4)={vdd-0.63}
-.nodeset v(outp5)=0.6 v(outn5)=0.6 v(xopen5.nfp)=0.24 v(xopen5.nfn)=0.24 v(xopen5.pfp)={vdd-0.15} v(xopen5.pfn)={vdd-0.15} v(ncgp5)=0.64 v(ncgn5)=0.64 v(pcgp5)={vdd-0.63} v(pcgn5)={vdd-0.63}
-.nodeset v(outp6)=0.6 v(outn6)=0.6 v(xopen6.nfp)=0.24 v(xopen6.nfn)=0.24 v(xopen6.pfp)={vdd-0.15} v(xopen6.pfn)={vdd-0.15} v(ncgp6)=0.64 v(ncgn6)=0.64 v(pcgp6)={vdd-0.63} v(pcgn6)={vdd-0.63}
-.nodeset v(outp7)=0.6 v(outn7)=0.6 v(xopen7.nfp)=0.24 v(xopen7.nfn)=0.24 v(xopen7.pfp)={vdd-0.15} v(xopen7.pfn)={vdd-0.15} v(ncgp7)=0.64 v(ncgn7)=0.64 v(pcgp7)={vdd-0.63} v(pcgn7)={vdd-0.63}
-.nodeset v(outp8)=0.6 v(outn8)=0.6 v(xopen8.nfp)=0.24 v(xopen8.nfn)=0.24 v(xopen8.pfp)={vdd-0.15} v(xopen8.pfn)={vdd-0.15} v(ncgp8)=0.64 v(ncgn8)=0.64 v(pcgp8)={vdd-0.63} v(pcgn8)={vdd-0.63}
+.nodeset v(outp2)=0.6 v(outn2)=0.6 v(xcore2.nfp)=0.24 v(xcore2.nfn)=0.24 v(xcore2.pfp)=1.05 v(xcore2.pfn)=1.05 v(xcore2.ncgp)=0.64 v(xcore2.ncgn)=0.64 v(xcore2.pcgp)=0.57 v(xcore2.pcgn)=0.57
+.nodeset v(outp1)=0.6 v(outn1)=0.6 v(xcore1.nfp)=0.24 v(xcore1.nfn)=0.24 v(xcore1.pfp)=1.05 v(xcore1.pfn)=1.05 v(xcore1.ncgp)=0.64 v(xcore1.ncgn)=0.64 v(xcore1.pcgp)=0.57 v(xcore1.pcgn)=0.57
+.nodeset v(outp3)=0.6 v(outn3)=0.6 v(xopen3.nfp)=0.24 v(xopen3.nfn)=0.24 v(xopen3.pfp)=1.05 v(xopen3.pfn)=1.05 v(ncgp3)=0.64 v(ncgn3)=0.64 v(pcgp3)=0.57 v(pcgn3)=0.57
+.nodeset v(outp4)=0.6 v(outn4)=0.6 v(xopen4.nfp)=0.24 v(xopen4.nfn)=0.24 v(xopen4.pfp)=1.05 v(xopen4.pfn)=1.05 v(ncgp4)=0.64 v(ncgn4)=0.64 v(pcgp4)=0.57 v(pcgn4)=0.57
+.nodeset v(outp5)=0.6 v(outn5)=0.6 v(xopen5.nfp)=0.24 v(xopen5.nfn)=0.24 v(xopen5.pfp)=1.05 v(xopen5.pfn)=1.05 v(ncgp5)=0.64 v(ncgn5)=0.64 v(pcgp5)=0.57 v(pcgn5)=0.57
+.nodeset v(outp6)=0.6 v(outn6)=0.6 v(xopen6.nfp)=0.24 v(xopen6.nfn)=0.24 v(xopen6.pfp)=1.05 v(xopen6.pfn)=1.05 v(ncgp6)=0.64 v(ncgn6)=0.64 v(pcgp6)=0.57 v(pcgn6)=0.57
+.nodeset v(outp7)=0.6 v(outn7)=0.6 v(xopen7.nfp)=0.24 v(xopen7.nfn)=0.24 v(xopen7.pfp)=1.05 v(xopen7.pfn)=1.05 v(ncgp7)=0.64 v(ncgn7)=0.64 v(pcgp7)=0.57 v(pcgn7)=0.57
+.nodeset v(outp8)=0.6 v(outn8)=0.6 v(xopen8.nfp)=0.24 v(xopen8.nfn)=0.24 v(xopen8.pfp)=1.05 v(xopen8.pfn)=1.05 v(ncgp8)=0.64 v(ncgn8)=0.64 v(pcgp8)=0.57 v(pcgn8)=0.57
 
 .control
 * VOLTAGE INJECTION

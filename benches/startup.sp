@@ -74,8 +74,9 @@ adecimator [clk_dig rst_dig en_dig d_dig] [dump_dig valid_dig] decimator_rtl
 
 .control
 * The decimator's XSPICE devices make ngspice cut trtol to 1 unless xtrtol is set. At tt and vin = 0.01 V trtol 7
-* halved the function run and moved two adjacent bits and the decoded input by 0.1 mV against trtol 1.
-set xtrtol=7
+* halved the function run and moved two adjacent bits and the decoded input by 0.1 mV against trtol 1, but one
+* mismatch sample stopped on a time step too small. That sample runs through at 5.
+set xtrtol=5
 save d db clk rst en vin_set xcol.outp xcol.outn vcmo
 tran 50p 1472n 0 50p uic
 

@@ -92,7 +92,7 @@ CAPACITORS = {
     "N.CCP": (8, "ncgp", "vss"), "N.CCN": (8, "ncgn", "vss"),
     "P.CCP": (8, "pcgp", "vss"), "P.CCN": (8, "pcgn", "vss"),
     "C.CCP": (3, "outp", "cmc"), "C.CCN": (3, "outn", "cmc"),
-    "C.CRP": (2, "rtp", "rbp"), "C.CRN": (2, "rtn", "rbn"),
+    "C.CRP": (4, "rtp", "rbp"), "C.CRN": (4, "rtn", "rbn"),
     "DUMMY": (4, "vss", "vss"),
 }
 

@@ -6,8 +6,10 @@ XCCN outn cmc cap_cmim w=3u l=3u
 
 * REFRESH CAPACITORS
 * Cr is refreshed in phi2 and joins the outputs in phi1, so the integrating phase sees Cc alone.
-XCRP rtp rbp cap_cmim w=2u l=2u
-XCRN rtn rbn cap_cmim w=2u l=2u
+* On the drawn core cmc carries about 33 fF of wiring, and with 2u units the output common mode sat 65 mV off at
+* ff_hot after power-up. 4u units bring it to 32 mV.
+XCRP rtp rbp cap_cmim w=4u l=4u
+XCRN rtn rbn cap_cmim w=4u l=4u
 
 * PHI2 REFRESH SWITCHES
 XS1N rtp phi2 vcmo vss sg13_lv_nmos w=0.5u l=0.13u

@@ -117,5 +117,22 @@ unless they say extracted.
   9.45u sinks centre it within -11 to +9 mV over every corner and temperature.
 - **Slower function runs.** The chopped column took 12 CPU-minutes for one 128-cycle run at tt, against 4.5 before.
   ngspice cuts trtol to 1 in any deck with XSPICE devices, and `set xtrtol=7` halved the run. At tt and vin = 0.01 V it
-  moved two adjacent bits and the decoded input by 0.1 mV against trtol 1.
+  moved two adjacent bits and the decoded input by 0.1 mV against trtol 1. In the first whole run one mismatch sample
+  at tt stopped on a time step too small at 1.52 us with trtol 7, and ran through at 5 (9.4 CPU-minutes) and at 1.
+  The decks use 5.
+- **A planted fault that never reached the simulation.** The first circuit fault swapped a mirror output in
+  boost_n.spice, and the gain bench caught it at every corner on the schematic. Once the core was drawn, the benches
+  simulated its extraction, which the patch does not change, so the faults check found nothing to catch. The fault is
+  now a slip in clkgen.spice, which is not drawn.
+- **Expressions in .nodeset.** In the sign-off fault runs signoff adds a long line of spare parameters, and ngspice
+  then refused `{vdd-0.15}` in a .nodeset line with a syntax error. Every guess is now a plain number.
+- **clkgen operating point.** The clkgen bench's operating point failed at ss_cold in one whole run and at ss with
+  fast passives and -20 C in the crossings, with its latch undecided. The bench now gives the latch and the chop
+  flip-flop the same guesses as the column decks.
+- **Output common mode after power-up on the drawn core.** The whole run gave 65.7 mV at ff_hot on the startup row
+  against 20 mV, while the schematic core gives 13 to 19 mV there. The offset holds at about +37 mV from 300 ns on, so
+  it is the CMFB's balance against what the switches pump onto the outputs each cycle, not a slow start. cmc carries
+  33 fF of wiring on the drawn core, which weakens the sense capacitors' hold on it. Cr at 3u gave 43 mV, Cc at 4u
+  36 mV and Cr at 4u 32 mV (26.6 mV averaged over the cycle before the conversion). Cr is now 4u, and the row stays
+  in signoff/pending.
 
