@@ -128,7 +128,8 @@ CROSSING_BENCHES := gain stability settle noise clkgen comparator power
 CROSSINGS_JOBS ?= 4
 
 .PHONY: crossings
-# A crossing whose run fails is reported and the others still run, and the target then exits non-zero.
+# signoff sim exits non-zero on a missed row or a failed run. That crossing is reported, the others still run, and
+# the target then exits non-zero.
 crossings: rtl layout
 	mkdir -p build/crossings
 	status=0; for crossing in $(CROSSINGS); do \

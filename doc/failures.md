@@ -135,4 +135,9 @@ unless they say extracted.
   33 fF of wiring on the drawn core, which weakens the sense capacitors' hold on it. Cr at 3u gave 43 mV, Cc at 4u
   36 mV and Cr at 4u 32 mV (26.6 mV averaged over the cycle before the conversion). Cr is now 4u, and the row stays
   in signoff/pending.
+- **Gain low at full scale.** The whole run read vin = 0.17 V at 163.5 mV at tt (1.61% of full scale against 1.5%) and
+  162.0 mV at ff_hot (1.99% against 2%). The first column read it 2.4 mV low. With a 50 ohm pixel source the error fell
+  to 1.05%, so the bus kick takes 2.3 mV of it. An ideal modulator needs 2e-3 of leakage a cycle for 0.1% of full scale
+  at OSR 128, so leakage is not the cause. Giving the Cs top plate stp the extracted wiring of stn made it 2.13%, so
+  the top-plate imbalance is not the cause either. The rest is open in signoff/pending.
 
