@@ -139,5 +139,7 @@ unless they say extracted.
   162.0 mV at ff_hot (1.99% against 2%). The first column read it 2.4 mV low. With a 50 ohm pixel source the error fell
   to 1.05%, so the bus kick takes 2.3 mV of it. An ideal modulator needs 2e-3 of leakage a cycle for 0.1% of full scale
   at OSR 128, so leakage is not the cause. Giving the Cs top plate stp the extracted wiring of stn made it 2.13%, so
-  the top-plate imbalance is not the cause either. The rest is open in signoff/pending.
+  the top-plate imbalance is not the cause either. The schematic core reads 167.5 mV, so the drawn core adds about
+  4 mV, which an ideal modulator matches with the input weighed 1% below the DAC charge. The rest is open in
+  signoff/pending.
 
