@@ -178,7 +178,8 @@ with a 2 mV source patched into a copy of the project.
 ## Run times
 
 That .ci/run took 25.8 minutes on 8 cores and 154 CPU-minutes (153.1 user, 0.9 system), of which the sign-off of
-signoff/dercol.toml took about 25 minutes and that of signoff/core.toml about 15 seconds. The sixteen column
+signoff/dercol.toml took about 25 minutes and that of signoff/core.toml about 15 seconds. The same run on a clean
+clone with nothing beside it took 23.4 minutes and 145 CPU-minutes, with the same verdicts. The sixteen column
 transients (nine function runs, four mismatch samples and three startup runs) take most of it, at about 9.5
 CPU-minutes for one 128-cycle function run with the extracted core (a single mismatch sample timed with ngspice alone
 while other runs shared the machine). The column decks set reltol to 1e-3, bound the time step at 50 ps and set
