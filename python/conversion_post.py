@@ -27,13 +27,18 @@ def figures(folder, stem, osr, start, vdd):
     }
 
 
-def main(stem, osr, start):
+def report(measure):
+    """Print the figures that measure(folder, vdd) returns, or the error, and give the exit code."""
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        result = figures(run_dir(), stem, osr, start, vdd)
+        result = measure(run_dir(), vdd)
     except (KeyError, OSError, RuntimeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(stem, osr, start):
+    return report(lambda folder, vdd: figures(folder, stem, osr, start, vdd))
