@@ -136,10 +136,15 @@ unless they say extracted.
   36 mV and Cr at 4u 32 mV (26.6 mV averaged over the cycle before the conversion). Cr is now 4u, and the row stays
   in signoff/pending.
 - **Gain low at full scale.** The whole run read vin = 0.17 V at 163.5 mV at tt (1.61% of full scale against 1.5%) and
-  162.0 mV at ff_hot (1.99% against 2%). The first column read it 2.4 mV low. With a 50 ohm pixel source the error fell
-  to 1.05%, so the bus kick takes 2.3 mV of it. An ideal modulator needs 2e-3 of leakage a cycle for 0.1% of full scale
-  at OSR 128, so leakage is not the cause. Giving the Cs top plate stp the extracted wiring of stn made it 2.13%, so
-  the top-plate imbalance is not the cause either. The schematic core reads 167.5 mV, so the drawn core adds about
-  4 mV, which an ideal modulator matches with the input weighed 1% below the DAC charge. The rest is open in
-  signoff/pending.
-
+  162.0 mV at ff_hot (1.99% against 2%). The schematic core reads 167.5 mV (0.61%), and a 50 ohm pixel source takes
+  2.3 mV of that away, so the bus kick is the schematic's share. Per-cycle steps on the referral bench, with the DAC held
+  at either level and the chop phases held, match the schematic within 0.3%, and so does a function run of the
+  extracted core with the chop cells tied straight (0.615%, on the mirrored cut below, which reads 1.90% chopped). The drawn core's error therefore comes with the chop
+  swaps. A least-squares fit of each cycle's step over the 128 cycles of the function run, in the island frame and with
+  two terms for the pixel-bus memory, gives a loss of 2.7% of the integrator state a cycle on the extracted core and
+  none on the schematic, and an ideal modulator with that loss decodes 0.17 V 1.25% low. An earlier note here ruled
+  leakage out by the OTA's gain alone, which was wrong for the chopped column. On that cut's extracted netlist, removing all
+  the core's wiring capacitors gave 0.39%, removing one group of nets at a time gave 1.2 to 1.85%, averaging every
+  coupling with its mirror pair gave 1.86%, and doubling the booster tails gave 1.84%. The loss grows with the wiring
+  load and not with its asymmetry or the boosters' speed. Drawing the Cs channel as a mirror (equal bottom-to-top
+  plate couplings on both sides) gave 1.90% and was not kept. The rows stay in signoff/pending with these attempts.
