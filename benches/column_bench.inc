@@ -17,7 +17,9 @@ ccmi vcmi 0 2p
 ccmo vcmo 0 2p
 
 * PIXEL BUS AND CALIBRATION LEVELS
-vpix_src pix_s 0 {0.60 + vin}
+* vin_late takes over at t_late, so that one run can hold two inputs
+.param vin_late={vin} t_late=1
+vpix_src pix_s 0 pwl(0 {0.60 + vin} {t_late} {0.60 + vin} {t_late + 1n} {0.60 + vin_late})
 rpix pix_s vpix 5k
 cpix vpix 0 1.5p
 vcallo_src callo_s 0 0.4766

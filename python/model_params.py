@@ -1,0 +1,229 @@
+"""The model's parameters from block decks at the corner, temperature and seed that signoff gives."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import noise_post  # noqa: E402
+import parabolic  # noqa: E402
+from model import ModelError, Parameters  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC_CELLS = ["bias", "clkgen", "comparator"]
+OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
+
+# column_run.sp timing
+TPER_NS = 15.0
+TRISE0_NS = 185.0
+FIT_INPUT = 0.05
+FIT_CYCLES = 32
+
+
+class SimulationError(ModelError):
+    pass
+
+
+def environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "temp")}
+    except KeyError as missing:
+        raise ModelError(f"{missing.args[0]} is not set; the model's commands run under signoff") from None
+
+
+def kit():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def deck(source, setting, params):
+    """A project deck with signoff's models and drawn core, the schematic cells and the kit's cells."""
+    lines = (ROOT / source).read_text().splitlines()
+    body = [re.sub(r"^\.include\s+(\S+)", lambda match: f".include {ROOT / match[1]}", line, flags=re.I)
+            for line in lines[1:]]
+    head = [lines[0], f".include {setting['header']}", f".include {setting['netlist']}",
+            f".include {kit() / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}"]
+    head += [f".include {ROOT / 'spice' / cell}.spice" for cell in SCHEMATIC_CELLS]
+    end = body.index(".end") if ".end" in body else len(body)
+    # Later .param lines win, so the run's own values go last.
+    return "\n".join(head + body[:end] + [f".param {name}={value}" for name, value in params.items()] + [".end", ""])
+
+
+def simulate(folder, source, setting, params=None):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(deck(source, setting, params or {}))
+    osdi = kit() / "libs.tech/ngspice/osdi"
+    # Decks include each other by paths from the project's root.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                       + "".join(f"osdi {osdi / name}.osdi\n" for name in OSDI)
+                                       + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    (folder / "run.log").write_text(done.stdout)
+    errors = [line for line in done.stdout.splitlines()
+              if re.match(r"\s*(error|fatal)(\s*:|\s+on\s+line|\s*-)", line, re.I)]
+    if done.returncode or errors:
+        raise SimulationError(f"{source} failed in {folder}: {(errors or ['exit ' + str(done.returncode)])[0]}")
+    return done.stdout
+
+
+def printed(log, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise SimulationError(f"the run printed no {name}")
+    return float(match[1])
+
+
+# COLUMN RUN
+def cycles(path, first_rise_ns):
+    """Island-frame state before each decision, the bit taken on it, and the chop sign of its phi2."""
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 5:
+        raise ModelError(f"{path}: expected time, clk, state, chop1 and d")
+    time, clk, state, chop, bit = data.T
+    time = time * 1e9
+    rising = np.flatnonzero((clk[:-1] < 0.6) & (clk[1:] >= 0.6)) + 1
+    rises = time[rising][time[rising] > first_rise_ns - 1.0]
+
+    def at(values, instants):
+        return np.interp(instants, time, values)
+
+    straight = np.where(at(chop, rises - 0.05) > 0.6, 1, -1)
+    states = straight * at(state, rises - 0.05)
+    bits = np.where(at(bit, rises + 6.0) > 0.6, 1, -1)
+    phases = np.where(at(chop, rises + 10.0) > 0.6, 1, -1)
+    return rises, states, bits, phases * phases[0]
+
+
+def fit(states, bits, phases, vin, ratio, skip=()):
+    """Least squares on v[n+1] - v[n] at one input, with two bus-memory terms, mapped onto the model.
+
+    The input and DAC weights only part at different inputs, so their ratio comes from the capacitors.
+    """
+    rows = np.array([n for n in range(3, len(states) - 1) if n not in skip])
+    if len(rows) < 16:
+        raise ModelError(f"only {len(rows)} usable cycles in the column run")
+    columns = np.column_stack([np.ones(len(rows)), bits[rows], bits[rows - 1], bits[rows - 2], states[rows],
+                               phases[rows]])
+    steps = states[rows + 1] - states[rows]
+    coefficients, *_ = np.linalg.lstsq(columns, steps, rcond=None)
+    residue = steps - columns @ coefficients
+    c0, c_bit, c_bus1, c_bus2, c_state, c_phase = coefficients
+
+    # c_bit = -bd vref, c_bus1 = bi k vref, c_bus2 = bi k r vref, c0 = bi (1 - k/(1 - r)) vin + o
+    vref = parabolic.VREF
+    dac = -c_bit / vref
+    weight = ratio * dac
+    relax = c_bus2 / c_bus1 if c_bus1 else 0.0
+    share = c_bus1 / (weight * vref)
+    return {
+        "a": 1 + c_state,
+        "bi": weight,
+        "bd": dac,
+        "k": share,
+        "r": relax,
+        "o": c0 - weight * (1 - share / (1 - relax)) * vin,
+        "oc": c_phase,
+        "v0": states[0],
+        "fit_rms_v": float(np.std(residue)),
+        "fit_cycles": len(rows),
+    }
+
+
+def column_terms(folder, setting, ratio):
+    simulate(folder, "model/column_run.sp", setting, {"vin": FIT_INPUT, "cycles": FIT_CYCLES})
+    _, states, bits, phases = cycles(Path(folder) / "column_run.txt", TRISE0_NS)
+    return fit(states, bits, phases, FIT_INPUT, ratio)
+
+
+# CAPACITORS
+def capacitances(log):
+    """fF from each drive (vsbp vsbn vfbp vfbn) to each island net (vstp vstn vvgp vvgn)."""
+    found = {(source, port): float(value)
+             for source, port, value in re.findall(r"^(v[sf]b[pn]) (v\w+) = (\S+)", log, re.M)}
+    if len(found) != 16:
+        raise ModelError(f"the capacitor deck printed {len(found)} of 16 values")
+    return found
+
+
+def weights(charge):
+    """Input and DAC weights in the island frame, with the phi2 island of each side (vg and st)."""
+    def island(source, side):
+        return charge[(source, f"vst{side}")] + charge[(source, f"vvg{side}")]
+
+    integrating = (island("vfbp", "p") - island("vfbp", "n") + island("vfbn", "n") - island("vfbn", "p")) / 2
+    sampling = charge[("vsbp", "vstp")] - charge[("vsbp", "vstn")]
+    dac = (charge[("vsbp", "vstp")] - charge[("vsbn", "vstp")] + charge[("vsbn", "vstn")] - charge[("vsbp", "vstn")]) / 2
+    return sampling / integrating, dac / integrating, charge[("vsbp", "vstp")] * 1e-15
+
+
+def capacitor_weights(folder, setting):
+    return weights(capacitances(simulate(folder, "model/capacitors.sp", setting)))
+
+
+# SETTLING
+def settling_terms(folder, setting):
+    log = simulate(folder, "benches/settle.sp", setting)
+    window = printed(log, "window_ns")
+    error = max(printed(log, "error_rise_pct"), printed(log, "error_fall_pct")) / 100
+    waves = np.loadtxt(Path(folder) / "settle_waves.txt")
+    time, rise, fall = waves[:, 0] * 1e9, waves[:, 1], waves[:, 3]
+    start = (time > 5.5) & (time < 7.5)
+    slew = max(np.max(np.abs(np.gradient(trace[start], time[start]))) for trace in (rise, fall))
+    tau = window / math.log(1 / error) if 0 < error < 1 else 0.0
+    return {"window": window, "tau": tau, "slew": slew}
+
+
+# COMPARATOR AND NOISE
+def comparator_trip(folder, setting):
+    return printed(simulate(folder, "benches/comparator_offset.sp", setting), "offset_mv") / 1e3
+
+
+def white_noise(folder, setting, temp_c):
+    """Input-referred white noise a cycle (V rms): kTC, the across-Cs white part and the swap part."""
+    simulate(folder, "benches/noise.sp", setting)
+    parts = noise_post.estimate(folder, temp_c)
+    return math.sqrt((parts["ktc"] + parts["white"] + parts["swap"]) / noise_post.noise_gain(noise_post.OSR))
+
+
+def parameters(setting, folder=None):
+    folder = Path(folder or setting["dir"]) / "model"
+    sampling, dac, _ = capacitor_weights(folder / "capacitors", setting)
+    column = column_terms(folder / "column", setting, sampling / dac)
+    settle = settling_terms(folder / "settle", setting)
+    trip = comparator_trip(folder / "comparator", setting)
+    noise = white_noise(folder / "noise", setting, float(setting["temp"]))
+
+    # The fit gives settled weights, and the model settles its own steps.
+    settled = 1 - math.exp(-settle["window"] / settle["tau"]) if settle["tau"] > 0 else 1.0
+    found = Parameters(a=column["a"], bi=column["bi"] / settled, bd=column["bd"] / settled,
+                       oc=column["oc"] / settled, o=column["o"] / settled, k=column["k"], r=column["r"],
+                       voc=trip, sigma=column["bi"] * noise, tau=settle["tau"], slew=settle["slew"],
+                       window=settle["window"], v0=column["v0"])
+    found.save(folder / "parameters.json")
+    (folder / "fit.txt").write_text("".join(f"{name} = {value}\n" for name, value in column.items()))
+    return found, column
+
+
+def main():
+    try:
+        found, column = parameters(environment())
+    except (ModelError, OSError, ValueError) as error:
+        print(f"model parameters failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in vars(found).items():
+        print(f"{name} = {value:.6g}")
+    print(f"fit_rms_uv = {1e6 * column['fit_rms_v']:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
