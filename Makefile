@@ -35,6 +35,12 @@ build/rtl/decimator_cosim_%.vvp: benches/decimator_cosim.sv $(RTL_SOURCES) $(KIT
 	@$(ICARUS_13)
 	iverilog -g2012 -s decimator_cosim -Pdecimator_cosim.OSR=$* -o $@ $^
 
+# DECIMATOR THROUGH THE STOCK FLOW
+# Runs in build/flow, at the slow and fast corners.
+.PHONY: flow
+flow:
+	python3 flow/run.py
+
 # CONVERSIONS AT ONE CORNER
 convert: rtl
 	signoff sim $(SIGNOFF_CONFIG) function --corner $(CORNER)

@@ -170,6 +170,7 @@ with a 2 mV source patched into a copy of the project.
 | crossings/ | the configuration of the crossing corners |
 | benches/ | ngspice decks, one a bench, and the d_cosim wrapper of the decimator |
 | rtl/ | coefficient_generator, column_accumulator and decimator in SystemVerilog |
+| flow/ | the decimator's configuration, SDC and hooks for the stock OpenROAD flow, and the script of the flow bench |
 | python/ | parabolic weights and decode, and the post scripts of the benches |
 | tests/ | pytest tests, with their own inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (dercol, core), the locked limits and the pending list |
@@ -187,3 +188,7 @@ xtrtol to 5, whose checks are in doc/failures.md. On a 2-core machine as fast as
 minutes. The first column's CI took twice the CPU time on another machine of this kind, and at that speed this run
 would need about 150 minutes on 2 cores, over CI's 120, so the column transients must get cheaper before such a
 machine is used.
+
+Those figures predate the flow bench, which takes the decimator through the stock OpenROAD flow with at most four
+cores. Alone, `signoff sim signoff/dercol.toml flow` took 5.8 minutes and 14.3 CPU-minutes, of which detailed routing
+took about five minutes.
