@@ -30,6 +30,8 @@ module decimator_tb;
 
   // STIMULUS STATE
   int          out_file;
+  int          bits_file = 0;
+  string       bits_path;
   int          rows = 4;
   logic [31:0] state = 32'h2545_f491;  // fixed seed of the xorshift generator
   logic [7:0]  row_bits   [OSR];
@@ -47,19 +49,40 @@ module decimator_tb;
     return state;
   endfunction
 
+  // MODEL BITSTREAMS
+  // Every row after the first takes its bits from the file of +bits, one line of OSR characters for each column in
+  // turn. Any other length or character stops the run with an error, because a broken file must not leave a
+  // clean word file behind.
+  task automatic read_column(input int number, input int column);
+    string line;
+    int    length;
+    length = $fgets(line, bits_file);
+    if (length == 0) $fatal(1, "%s ends before row %0d column %0d", bits_path, number, column);
+    if (line[length - 1] == "\n") length--;
+    if (length != OSR)
+      $fatal(1, "%s: row %0d column %0d holds %0d characters, not %0d", bits_path, number, column, length, OSR);
+    for (int n = 0; n < OSR; n++) begin
+      if (line[n] != "0" && line[n] != "1")
+        $fatal(1, "%s: row %0d column %0d holds a character other than 0 or 1", bits_path, number, column);
+      row_bits[n][column] = (line[n] == "1");
+    end
+  endtask
+
   // One row of bits for the eight columns. Row 0 holds the hand-checkable patterns.
   task automatic make_row(input int number);
+    if (number > 0) begin
+      for (int column = 0; column < 8; column++) read_column(number, column);
+      return;
+    end
     for (int column = 0; column < 8; column++) density[column] = next_random() % 1001;
     for (int n = 0; n < OSR; n++) begin
       for (int column = 0; column < 8; column++)
         row_bits[n][column] = (next_random() % 1000) < density[column];
-      if (number == 0) begin
-        row_bits[n][0] = 1'b1;
-        row_bits[n][1] = 1'b0;
-        row_bits[n][2] = (n == 0);
-        row_bits[n][3] = (n == OSR - 1);
-        row_bits[n][4] = n[0];
-      end
+      row_bits[n][0] = 1'b1;
+      row_bits[n][1] = 1'b0;
+      row_bits[n][2] = (n == 0);
+      row_bits[n][3] = (n == OSR - 1);
+      row_bits[n][4] = n[0];
     end
   endtask
 
@@ -100,6 +123,12 @@ module decimator_tb;
     void'($value$plusargs("rows=%d", rows));
     out_file = $fopen(path, "w");
     if (out_file == 0) $fatal(1, "cannot write %s", path);
+    if ($value$plusargs("bits=%s", bits_path)) begin
+      bits_file = $fopen(bits_path, "r");
+      if (bits_file == 0) $fatal(1, "cannot read %s", bits_path);
+    end else if (rows > 1) begin
+      $fatal(1, "rows after the first need +bits");
+    end
     $fdisplay(out_file, "osr %0d gap %0d", OSR, GAP);
 
     // POWER-UP
@@ -154,6 +183,11 @@ module decimator_tb;
     end
 
     // TAIL
+    if (bits_file != 0) begin
+      string extra;
+      if ($fgets(extra, bits_file) != 0) $fatal(1, "%s holds more than %0d lines", bits_path, 8 * (rows - 1));
+      $fclose(bits_file);
+    end
     repeat (10) @(posedge clk);
     $fdisplay(out_file, "unknown %0d", unknown_outputs);
     $fdisplay(out_file, "end %0d", rows);

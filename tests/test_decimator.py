@@ -29,16 +29,71 @@ def bench_rows(path):
 # RTL AGAINST THE REFERENCE
 @pytest.mark.parametrize("osr", [64, 1000])
 def test_rtl_words_equal_the_reference_over_rows_with_gaps(tmp_path, osr):
-    words = decimator_bench.simulate(tmp_path, osr, rows=2)
+    bits = decimator_bench.model_bits(tmp_path, osr, rows=2)
+    words = decimator_bench.simulate(tmp_path, osr, rows=2, bits=bits)
     assert Path(words).read_text().startswith(f"osr {osr} gap 333\n")
     rows = bench_rows(words)
     assert sorted(rows) == [(row, column) for row in range(2) for column in range(8)]
-    for word, bits in rows.values():
-        assert word == parabolic.decimate(bits, osr)
+    for word, driven in rows.values():
+        assert word == parabolic.decimate(driven, osr)
     assert rows[0, 0][0] == parabolic.norm(osr)
     assert rows[0, 1][0] == 0
     assert rows[0, 2][0] == rows[0, 3][0] == osr
-    assert decimator_bench.count(words, osr, 2) == (0, 0)
+    assert decimator_bench.count(words, osr, 2, bits) == (0, 0)
+
+    # model rows
+    [inputs] = decimator_bench.model_inputs(2)
+    assert min(inputs) < -0.18 and max(inputs) > 0.18 and min(abs(inputs)) < 0.03
+    for column, vin in enumerate(inputs):
+        assert rows[1, column][1] == decimator_bench.read_bits(bits, osr, 2)[0][column]
+        assert abs(parabolic.word_to_volts(rows[1, column][0], osr) - vin) < 0.01 * parabolic.FULL_SCALE
+
+
+def test_model_inputs_differ_between_rows_and_span_the_full_scale():
+    rows = decimator_bench.model_inputs(4)
+    assert len(rows) == 3 and all(len(row) == 8 for row in rows)
+    values = [value for row in rows for value in row]
+    assert len(set(values)) == 24
+    assert all(max(row) - min(row) > 0.8 * parabolic.FULL_SCALE for row in rows)
+    assert max(abs(value) for value in values) < parabolic.FULL_SCALE / 2
+
+
+# BAD BITS FILES
+GOOD_BITS = ["01" * 32, "1" * 64, "0" * 64, "0011" * 16, "1" * 63 + "0", "10" * 32, "1101" * 16, "0001" * 16]
+BAD_BITS = {
+    "short_line": GOOD_BITS[:3] + ["01" * 31] + GOOD_BITS[4:],
+    "long_line": GOOD_BITS[:3] + ["01" * 33] + GOOD_BITS[4:],
+    "digit_2": GOOD_BITS[:5] + ["1" * 40 + "2" + "1" * 23] + GOOD_BITS[6:],
+    "letter_x": GOOD_BITS[:7] + ["x" + "0" * 63],
+    "space": GOOD_BITS[:1] + ["0" * 32 + " " + "0" * 31] + GOOD_BITS[2:],
+    "missing_line": GOOD_BITS[:7],
+    "extra_line": GOOD_BITS + ["1" * 64],
+}
+
+
+def test_good_bits_file_is_driven(tmp_path):
+    bits = tmp_path / "bits.txt"
+    bits.write_text("".join(line + "\n" for line in GOOD_BITS))
+    words = decimator_bench.simulate(tmp_path, 64, rows=2, bits=bits)
+    assert decimator_bench.count(words, 64, 2, bits) == (0, 0)
+    assert [bench_rows(words)[1, column][1] for column in range(8)] == GOOD_BITS
+
+
+@pytest.mark.parametrize("name", sorted(BAD_BITS))
+def test_bench_fails_on_a_bad_bits_file(tmp_path, name):
+    bits = tmp_path / "bits.txt"
+    bits.write_text("".join(line + "\n" for line in BAD_BITS[name]))
+    with pytest.raises(ValueError):
+        decimator_bench.read_bits(bits, 64, 2)
+    with pytest.raises(decimator_bench.BenchError):
+        decimator_bench.simulate(tmp_path, 64, rows=2, bits=bits)
+    assert "\nend " not in (tmp_path / "decimator_words_64.txt").read_text()
+
+
+@pytest.mark.parametrize("bits", [None, "absent.txt"])
+def test_bench_fails_without_a_bits_file(tmp_path, bits):
+    with pytest.raises(decimator_bench.BenchError):
+        decimator_bench.simulate(tmp_path, 64, rows=2, bits=bits and tmp_path / bits)
 
 
 # COUNTING AND BAD INPUT
