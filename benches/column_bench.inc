@@ -17,7 +17,7 @@ ccmi vcmi 0 2p
 ccmo vcmo 0 2p
 
 * PIXEL BUS AND CALIBRATION LEVELS
-* vin_late takes over at t_late, so that one run can hold two inputs
+* vin_late takes over at t_late, so that one run can hold two conversions
 .param vin_late={vin} t_late=1
 vpix_src pix_s 0 pwl(0 {0.60 + vin} {t_late} {0.60 + vin} {t_late + 1n} {0.60 + vin_late})
 rpix pix_s vpix 5k
@@ -38,7 +38,9 @@ iref vdd iref 10u
 * bench sources with 100 ps edges through kit inverters, so each source is the complement
 * the inverters stand for chip-level drivers and have their own supply, left out of the column's power
 vclk_src clk_s 0 pulse({vdd} 0 5n 100p 100p 7.4n {tper})
-vrst_src rst_s 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
+* t_rst2 and t_rel2 give a second reset, for runs that hold two conversions
+.param t_rst2=1 t_rel2=2
+vrst_src rst_s 0 pwl(0 0 {trst} 0 {trst+100p} {vdd} {t_rst2} {vdd} {t_rst2+100p} 0 {t_rel2} 0 {t_rel2+100p} {vdd})
 vcal_src cal_s 0 {vdd}
 vcalsel_src calsel_s 0 {vdd}
 xiclk clk clk_s vddb 0 sg13g2_inv_1

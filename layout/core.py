@@ -66,22 +66,22 @@ P.OAN pmos 3.2  0.5  1  p_cn p_an vdd vdd
 P.OBN pmos 3.2  0.5  1  pcgn p_bn vdd vdd
 P.NCN nmos 1    0.5  1  p_cn p_cn vss vss
 P.NON nmos 1    0.5  1  pcgn p_cn vss vss
-C.S1N nmos 0.5  0.13 1  rtp phi2 vcmo vss
-C.S1P pmos 1    0.13 1  rtp phi2b vcmo vdd
-C.S2N nmos 0.5  0.13 1  rbp phi2 vbn vss
-C.S2P pmos 1    0.13 1  rbp phi2b vbn vdd
-C.S3N nmos 0.5  0.13 1  rtn phi2 vcmo vss
-C.S3P pmos 1    0.13 1  rtn phi2b vcmo vdd
-C.S4N nmos 0.5  0.13 1  rbn phi2 vbn vss
-C.S4P pmos 1    0.13 1  rbn phi2b vbn vdd
-C.S5N nmos 0.5  0.13 1  rtp phi1 outp vss
-C.S5P pmos 1    0.13 1  rtp phi1b outp vdd
-C.S6N nmos 0.5  0.13 1  rbp phi1 cmc vss
-C.S6P pmos 1    0.13 1  rbp phi1b cmc vdd
-C.S7N nmos 0.5  0.13 1  rtn phi1 outn vss
-C.S7P pmos 1    0.13 1  rtn phi1b outn vdd
-C.S8N nmos 0.5  0.13 1  rbn phi1 cmc vss
-C.S8P pmos 1    0.13 1  rbn phi1b cmc vdd
+C.S1N nmos 0.5  0.13 1  rtp phi1 vcmo vss
+C.S1P pmos 1    0.13 1  rtp phi1b vcmo vdd
+C.S2N nmos 0.5  0.13 1  rbp phi1 vbn vss
+C.S2P pmos 1    0.13 1  rbp phi1b vbn vdd
+C.S3N nmos 0.5  0.13 1  rtn phi1 vcmo vss
+C.S3P pmos 1    0.13 1  rtn phi1b vcmo vdd
+C.S4N nmos 0.5  0.13 1  rbn phi1 vbn vss
+C.S4P pmos 1    0.13 1  rbn phi1b vbn vdd
+C.S5N nmos 0.5  0.13 1  rtp phi2 outp vss
+C.S5P pmos 1    0.13 1  rtp phi2b outp vdd
+C.S6N nmos 0.5  0.13 1  rbp phi2 cmc vss
+C.S6P pmos 1    0.13 1  rbp phi2b cmc vdd
+C.S7N nmos 0.5  0.13 1  rtn phi2 outn vss
+C.S7P pmos 1    0.13 1  rtn phi2b outn vdd
+C.S8N nmos 0.5  0.13 1  rbn phi2 cmc vss
+C.S8P pmos 1    0.13 1  rbn phi2b cmc vdd
 """
 
 # CAPACITORS

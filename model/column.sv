@@ -15,7 +15,7 @@ module column_model #(
   real sigma;         // noise a cycle at the integrator output
   real tau, slew;     // settling time constant (ns) and slew rate (V/ns) of a step
   real window;        // integration window (ns)
-  real v0;            // state that the release of rst leaves
+  real v0, v0_slope;  // state that the release of rst leaves, and its part that follows the input
   integer seed;
 
   // STATE
@@ -74,6 +74,7 @@ module column_model #(
     slew = plus_real("slew");
     window = plus_real("window");
     v0 = plus_real("v0");
+    v0_slope = plus_real("v0_slope");
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("inputs=%s", inputs_path) || !$value$plusargs("out=%s", out_path)) begin
       $display("column_model: +inputs and +out are needed");
@@ -103,7 +104,7 @@ module column_model #(
     while ($fscanf(inputs_file, "%f", u) == 1) begin
       // RESET
       // rst clears Ci and leaves the bus settled at the input, with the first chop phase straight.
-      v = v0;
+      v = v0 + v0_slope * u;
       s = u;
       y_previous = -1;
       chop = 1;

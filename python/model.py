@@ -32,6 +32,7 @@ class Parameters:
     slew: float       # slew rate (V/ns)
     window: float     # integration window (ns)
     v0: float         # state that the release of rst leaves (V)
+    v0_slope: float   # part of it that follows the input
 
     def save(self, path):
         Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")

@@ -22,8 +22,8 @@ OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 # column_run.sp timing
 TPER_NS = 15.0
 TRISE0_NS = 185.0
-FIT_INPUT = 0.05
-FIT_CYCLES = 32
+FIT_INPUTS = (-0.08, 0.12)
+FIT_CYCLES = 20
 
 
 class SimulationError(ModelError):
@@ -103,45 +103,61 @@ def cycles(path, first_rise_ns):
     return rises, states, bits, phases * phases[0]
 
 
-def fit(states, bits, phases, vin, ratio, skip=()):
-    """Least squares on v[n+1] - v[n] at one input, with two bus-memory terms, mapped onto the model.
+def fit(conversions):
+    """Least squares on v[n+1] - v[n] over two or more conversions, mapped onto the model's parameters.
 
-    The input and DAC weights only part at different inputs, so their ratio comes from the capacitors.
+    Each conversion is (vin, states, bits, phases), with states[0] the state before the first decision.
     """
-    rows = np.array([n for n in range(3, len(states) - 1) if n not in skip])
-    if len(rows) < 16:
-        raise ModelError(f"only {len(rows)} usable cycles in the column run")
-    columns = np.column_stack([np.ones(len(rows)), bits[rows], bits[rows - 1], bits[rows - 2], states[rows],
-                               phases[rows]])
-    steps = states[rows + 1] - states[rows]
-    coefficients, *_ = np.linalg.lstsq(columns, steps, rcond=None)
-    residue = steps - columns @ coefficients
-    c0, c_bit, c_bus1, c_bus2, c_state, c_phase = coefficients
+    rows, steps, starts = [], [], []
+    for vin, states, bits, phases in conversions:
+        starts.append((vin, states[0]))
+        for n in range(3, len(states) - 1):
+            rows.append([1.0, vin, bits[n], bits[n - 1], bits[n - 2], states[n], phases[n]])
+            steps.append(states[n + 1] - states[n])
+    if len(rows) < 24 or len({vin for vin, _ in starts}) < 2:
+        raise ModelError(f"{len(rows)} usable cycles at {len(starts)} inputs are too few for the fit")
+    rows, steps = np.array(rows), np.array(steps)
+    coefficients, *_ = np.linalg.lstsq(rows, steps, rcond=None)
+    residue = steps - rows @ coefficients
+    c0, c_input, c_bit, c_bus1, c_bus2, c_state, c_phase = coefficients
 
-    # c_bit = -bd vref, c_bus1 = bi k vref, c_bus2 = bi k r vref, c0 = bi (1 - k/(1 - r)) vin + o
+    # c_input = bi (1 - k/(1 - r)), c_bit = -bd vref, c_bus1 = bi k vref, c_bus2 = bi k r vref
     vref = parabolic.VREF
-    dac = -c_bit / vref
-    weight = ratio * dac
     relax = c_bus2 / c_bus1 if c_bus1 else 0.0
-    share = c_bus1 / (weight * vref)
+    weight = c_input + c_bus1 / (vref * (1 - relax))
+    start_slope, start = np.polyfit(*zip(*starts), 1)
     return {
         "a": 1 + c_state,
         "bi": weight,
-        "bd": dac,
-        "k": share,
+        "bd": -c_bit / vref,
+        "k": c_bus1 / (weight * vref),
         "r": relax,
-        "o": c0 - weight * (1 - share / (1 - relax)) * vin,
+        "o": c0,
         "oc": c_phase,
-        "v0": states[0],
+        "v0": start,
+        "v0_slope": start_slope,
         "fit_rms_v": float(np.std(residue)),
         "fit_cycles": len(rows),
     }
 
 
-def column_terms(folder, setting, ratio):
-    simulate(folder, "model/column_run.sp", setting, {"vin": FIT_INPUT, "cycles": FIT_CYCLES})
-    _, states, bits, phases = cycles(Path(folder) / "column_run.txt", TRISE0_NS)
-    return fit(states, bits, phases, FIT_INPUT, ratio)
+def column_terms(folder, setting):
+    """Two conversions in one run, the second after a reset in which the input steps.
+
+    rst is raised and released while clk is low, as in every bench.
+    """
+    first, second = FIT_INPUTS
+    second_rise = TRISE0_NS + (FIT_CYCLES + 1) * TPER_NS
+    simulate(folder, "model/column_run.sp", setting,
+             {"vin": first, "vin_late": second, "cycles": 2 * FIT_CYCLES + 1,
+              "t_late": f"{second_rise - 20}n", "t_rst2": f"{second_rise - 20}n",
+              "t_rel2": f"{second_rise - 5}n"})
+    rises, states, bits, phases = cycles(Path(folder) / "column_run.txt", TRISE0_NS)
+    split = int(np.searchsorted(rises, second_rise - 1.0))
+    if split < FIT_CYCLES - 1 or len(rises) - split < FIT_CYCLES:
+        raise ModelError(f"the column run gave {len(rises)} cycles, split at {split}")
+    return fit([(first, states[:split - 1], bits[:split - 1], phases[:split - 1]),
+                (second, states[split:], bits[split:], phases[split:] * phases[split])])
 
 
 # CAPACITORS
@@ -196,8 +212,7 @@ def white_noise(folder, setting, temp_c):
 
 def parameters(setting, folder=None):
     folder = Path(folder or setting["dir"]) / "model"
-    sampling, dac, _ = capacitor_weights(folder / "capacitors", setting)
-    column = column_terms(folder / "column", setting, sampling / dac)
+    column = column_terms(folder / "column", setting)
     settle = settling_terms(folder / "settle", setting)
     trip = comparator_trip(folder / "comparator", setting)
     noise = white_noise(folder / "noise", setting, float(setting["temp"]))
@@ -207,7 +222,7 @@ def parameters(setting, folder=None):
     found = Parameters(a=column["a"], bi=column["bi"] / settled, bd=column["bd"] / settled,
                        oc=column["oc"] / settled, o=column["o"] / settled, k=column["k"], r=column["r"],
                        voc=trip, sigma=column["bi"] * noise, tau=settle["tau"], slew=settle["slew"],
-                       window=settle["window"], v0=column["v0"])
+                       window=settle["window"], v0=column["v0"], v0_slope=column["v0_slope"])
     found.save(folder / "parameters.json")
     (folder / "fit.txt").write_text("".join(f"{name} = {value}\n" for name, value in column.items()))
     return found, column

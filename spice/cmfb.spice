@@ -5,29 +5,31 @@ XCCP outp cmc cap_cmim w=3u l=3u
 XCCN outn cmc cap_cmim w=3u l=3u
 
 * REFRESH CAPACITORS
-* Cr is refreshed in phi2 and joins the outputs in phi1, so the integrating phase sees Cc alone.
+* Cr is refreshed in phi1 and joins the outputs in phi2. Joined in phi1, its pull on the outputs disturbed the
+* islands in proportion to the state just before the chop swap, which froze part of it (a loss of 3% of the state a
+* cycle on the drawn core). In phi2 the integrating step absorbs it.
 * On the drawn core cmc carries about 33 fF of wiring, and with 2u units the output common mode sat 65 mV off at
 * ff_hot after power-up. 4u units bring it to 32 mV.
 XCRP rtp rbp cap_cmim w=4u l=4u
 XCRN rtn rbn cap_cmim w=4u l=4u
 
-* PHI2 REFRESH SWITCHES
-XS1N rtp phi2 vcmo vss sg13_lv_nmos w=0.5u l=0.13u
-XS1P rtp phi2b vcmo vdd sg13_lv_pmos w=1u l=0.13u
-XS2N rbp phi2 vbn vss sg13_lv_nmos w=0.5u l=0.13u
-XS2P rbp phi2b vbn vdd sg13_lv_pmos w=1u l=0.13u
-XS3N rtn phi2 vcmo vss sg13_lv_nmos w=0.5u l=0.13u
-XS3P rtn phi2b vcmo vdd sg13_lv_pmos w=1u l=0.13u
-XS4N rbn phi2 vbn vss sg13_lv_nmos w=0.5u l=0.13u
-XS4P rbn phi2b vbn vdd sg13_lv_pmos w=1u l=0.13u
+* PHI1 REFRESH SWITCHES
+XS1N rtp phi1 vcmo vss sg13_lv_nmos w=0.5u l=0.13u
+XS1P rtp phi1b vcmo vdd sg13_lv_pmos w=1u l=0.13u
+XS2N rbp phi1 vbn vss sg13_lv_nmos w=0.5u l=0.13u
+XS2P rbp phi1b vbn vdd sg13_lv_pmos w=1u l=0.13u
+XS3N rtn phi1 vcmo vss sg13_lv_nmos w=0.5u l=0.13u
+XS3P rtn phi1b vcmo vdd sg13_lv_pmos w=1u l=0.13u
+XS4N rbn phi1 vbn vss sg13_lv_nmos w=0.5u l=0.13u
+XS4P rbn phi1b vbn vdd sg13_lv_pmos w=1u l=0.13u
 
-* PHI1 SHARING SWITCHES
-XS5N rtp phi1 outp vss sg13_lv_nmos w=0.5u l=0.13u
-XS5P rtp phi1b outp vdd sg13_lv_pmos w=1u l=0.13u
-XS6N rbp phi1 cmc vss sg13_lv_nmos w=0.5u l=0.13u
-XS6P rbp phi1b cmc vdd sg13_lv_pmos w=1u l=0.13u
-XS7N rtn phi1 outn vss sg13_lv_nmos w=0.5u l=0.13u
-XS7P rtn phi1b outn vdd sg13_lv_pmos w=1u l=0.13u
-XS8N rbn phi1 cmc vss sg13_lv_nmos w=0.5u l=0.13u
-XS8P rbn phi1b cmc vdd sg13_lv_pmos w=1u l=0.13u
+* PHI2 SHARING SWITCHES
+XS5N rtp phi2 outp vss sg13_lv_nmos w=0.5u l=0.13u
+XS5P rtp phi2b outp vdd sg13_lv_pmos w=1u l=0.13u
+XS6N rbp phi2 cmc vss sg13_lv_nmos w=0.5u l=0.13u
+XS6P rbp phi2b cmc vdd sg13_lv_pmos w=1u l=0.13u
+XS7N rtn phi2 outn vss sg13_lv_nmos w=0.5u l=0.13u
+XS7P rtn phi2b outn vdd sg13_lv_pmos w=1u l=0.13u
+XS8N rbn phi2 cmc vss sg13_lv_nmos w=0.5u l=0.13u
+XS8P rbn phi2b cmc vdd sg13_lv_pmos w=1u l=0.13u
 .ends cmfb

@@ -12,15 +12,15 @@ import parabolic
 import snr
 
 IDEAL = model.Parameters(a=1.0, bi=0.5, bd=0.5, oc=0.0, o=0.0, k=0.0, r=0.0, voc=0.0, sigma=0.0,
-                         tau=0.0, slew=1.0, window=7.5, v0=0.0)
+                         tau=0.0, slew=1.0, window=7.5, v0=0.0, v0_slope=0.0)
 LEAKY = model.Parameters(a=0.97, bi=0.52, bd=0.49, oc=3e-3, o=2e-4, k=0.013, r=0.14, voc=1e-3, sigma=0.0,
-                         tau=0.0, slew=1.0, window=7.5, v0=-4e-3)
+                         tau=0.0, slew=1.0, window=7.5, v0=-4e-3, v0_slope=0.0)
 
 
 def recurrence(parameters, vin, bits):
     """The model's equations, written out again for the test."""
     p = parameters
-    v, s, previous, chop, states = p.v0, vin, -1, 1, []
+    v, s, previous, chop, states = p.v0 + p.v0_slope * vin, vin, -1, 1, []
     for bit in bits:
         y = 2 * bit - 1
         s = vin + p.k * (previous * parabolic.VREF - vin) + p.r * (s - vin)
@@ -84,11 +84,10 @@ def test_parameters_missing_a_field_fail(tmp_path):
 
 
 # PARAMETER FIT
-def test_fit_recovers_known_terms():
-    rng = np.random.default_rng(3)
-    p, vin, v, s, previous = LEAKY, 0.05, LEAKY.v0, 0.05, -1
+def synthetic_conversion(p, vin, count, rng):
+    v, s, previous = p.v0 + p.v0_slope * vin, vin, -1
     states, bits, phases = [v], [], []
-    for n in range(60):
+    for n in range(count):
         y = 1 if v - p.voc + 2e-3 * rng.standard_normal() > 0 else -1
         chop = 1 - 2 * (n % 2)
         s = vin + p.k * (previous * parabolic.VREF - vin) + p.r * (s - vin)
@@ -97,18 +96,29 @@ def test_fit_recovers_known_terms():
         bits.append(y)
         phases.append(chop)
         previous = y
-    found = model_params.fit(np.array(states), np.array(bits + [1]), np.array(phases + [1]), vin, p.bi / p.bd)
+    return vin, np.array(states), np.array(bits + [1]), np.array(phases + [1])
+
+
+def test_fit_recovers_known_terms():
+    rng = np.random.default_rng(3)
+    p = dataclasses.replace(LEAKY, v0_slope=0.06)
+    found = model_params.fit([synthetic_conversion(p, -0.08, 40, rng), synthetic_conversion(p, 0.12, 40, rng)])
     assert found["a"] == pytest.approx(p.a, abs=1e-3)
     assert found["bd"] == pytest.approx(p.bd, rel=1e-3)
-    assert found["bi"] == pytest.approx(p.bi, rel=1e-3)
+    assert found["bi"] == pytest.approx(p.bi, rel=3e-3)
     assert found["oc"] == pytest.approx(p.oc, rel=1e-2)
     assert found["k"] == pytest.approx(p.k, rel=0.1)
     assert found["o"] == pytest.approx(p.o, abs=1e-4)
+    assert found["v0"] == pytest.approx(p.v0, abs=1e-9)
+    assert found["v0_slope"] == pytest.approx(0.06, rel=1e-6)
 
 
-def test_fit_needs_enough_cycles():
+def test_fit_needs_two_inputs():
+    rng = np.random.default_rng(4)
     with pytest.raises(model.ModelError):
-        model_params.fit(np.zeros(10), np.ones(10), np.ones(10), 0.0, 1.0)
+        model_params.fit([synthetic_conversion(LEAKY, 0.05, 40, rng)])
+    with pytest.raises(model.ModelError):
+        model_params.fit([synthetic_conversion(LEAKY, 0.05, 8, rng), synthetic_conversion(LEAKY, 0.1, 8, rng)])
 
 
 # FIGURES
