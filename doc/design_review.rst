@@ -34,7 +34,7 @@ built yet, the entry names the part that will carry it, and signoff/pending list
        blanking.
      - serious
      - Calibration conversions take whole row slots of a calibration frame, with cal and calsel choosing the level.
-     - input mux in the column (cal, calsel); the two-point trim is carried by the fpn command, not built yet
+     - input mux in the column (cal, calsel); the two-point trim is python/calibration.py, run by the fpn command
    * - R4
      - The decimator acts on every cycle but was decoded only in Python, so capture of d on the falling clock edge
        through the clock gate was never run against real waveforms.
@@ -47,13 +47,13 @@ built yet, the entry names the part that will carry it, and signoff/pending list
        128 cycles, against the 5 mV agreement row.
      - serious
      - The model carries the bus node as a state, with separate input and DAC gains.
-     - agreement command, not built yet
+     - agreement command (model/column.sv, python/agreement.py); the row is open, see signoff/pending
    * - R6
      - The model's parameters had no source at 27 C and -20 C, at any fpn sample, or for the comparator offset.
      - serious
      - The agreement, snr and fpn commands run their own block decks at their own corner, temperature and seed, and
        fail when one fails.
-     - agreement, snr and fpn commands, not built yet
+     - agreement, snr and fpn commands (python/model_params.py runs the decks in each command's own folder)
    * - R7
      - At the plan's estimates CI takes about 220 CPU-minutes; a column transient 2.3 times slower than its estimate
        pushes CI past 120 minutes.
@@ -91,12 +91,13 @@ built yet, the entry names the part that will carry it, and signoff/pending list
      - minor
      - Comparator hysteresis at most 20 mV.
      - comparator bench, rows comparator_hysteresis and comparator_offset (3 sigma of 30 mismatch samples at tt);
-       the model's peak-state run is not built yet
+       row peak_state, the model's peak state over 64 inputs with the comparator offset at +-50 mV (snr command)
    * - R13
      - A calibration level at a bit density of exactly 1/5 sits in a dead zone of a leaky integrator.
      - minor
      - vcallo = 0.4766 V and vcalhi = 0.7357 V.
-     - levels in the benches; the +-50 uV slope sweep belongs to the model, not built yet
+     - levels in the benches; rows calibration_slope_low and calibration_slope_high, the model's +-50 uV sweep
+       (snr command)
    * - R14
      - The startup row decodes 64 cycles, while the plan said every transistor run used 128.
      - minor
@@ -127,8 +128,9 @@ built yet, the entry names the part that will carry it, and signoff/pending list
      - With the bits forced, a constant per-cycle model error d grows to about 125 d over 128 cycles, so the 5 mV
        agreement row allows 40 uV a cycle. Each chop swap moves the OTA input capacitance between the islands.
      - serious
-     - The model takes its leakage from a transistor hold run with the chop swaps.
-     - agreement command, not built yet
+     - The model takes its leakage from a transistor run with the chop swaps. The block hold run showed 0.2% a
+       cycle where the column lost 3%, so it is a 2 x 20-cycle run of the whole column, fitted cycle by cycle.
+     - agreement command; the row is open, see signoff/pending
    * - R17
      - Decoding with 0.2 V while the DAC is 0.22 V puts vin = 0.17 V 3.9% of full scale off.
      - serious

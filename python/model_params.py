@@ -122,8 +122,12 @@ def fit(conversions):
     c0, c_input, c_bit, c_bus1, c_bus2, c_state, c_phase = coefficients
 
     # c_input = bi (1 - k/(1 - r)), c_bit = -bd vref, c_bus1 = bi k vref, c_bus2 = bi k r vref
+    # The bus terms are small beside the fit's residue at some corners, and a relaxation outside 0 to 0.9 would
+    # make the model's bus node run away, so such a fit keeps the bus out of the model.
     vref = parabolic.VREF
-    relax = c_bus2 / c_bus1 if c_bus1 else 0.0
+    relax = c_bus2 / c_bus1 if c_bus1 > 0 else 0.0
+    if c_bus1 <= 0 or not 0 <= relax <= 0.9:
+        c_bus1, relax = 0.0, 0.0
     weight = c_input + c_bus1 / (vref * (1 - relax))
     start_slope, start = np.polyfit(*zip(*starts), 1)
     return {

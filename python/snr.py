@@ -17,7 +17,7 @@ OSR = 1000
 INPUTS = 64
 OFFSET_3SIGMA = 0.050     # comparator offset budget at 3 sigma (V)
 SLOPE_SPAN = 50e-6
-SLOPE_POINTS = 11
+SLOPE_POINTS = 21
 
 
 def inputs(count=INPUTS, full_scale=parabolic.FULL_SCALE):

@@ -147,4 +147,49 @@ unless they say extracted.
   the core's wiring capacitors gave 0.39%, removing one group of nets at a time gave 1.2 to 1.85%, averaging every
   coupling with its mirror pair gave 1.86%, and doubling the booster tails gave 1.84%. The loss grows with the wiring
   load and not with its asymmetry or the boosters' speed. Drawing the Cs channel as a mirror (equal bottom-to-top
-  plate couplings on both sides) gave 1.90% and was not kept. The rows stay in signoff/pending with these attempts.
+  plate couplings on both sides) gave 1.90% and was not kept. The next entry found the cause and closed both rows.
+- **The chop swap froze the CMFB's pull on the islands.** Probing the islands in a 32-cycle column run of the drawn
+  core showed why the loss comes with the swaps. At the start of phi1 the refresh capacitors Cr joined the outputs
+  and pulled them towards vcmo in proportion to the state, which moved the islands by about 6% of the state. The
+  drawn core recovers from that slowly (the booster doublet), so the islands were still off when the input chopper
+  handed the OTA's input capacitance to the other island 1.4 ns later, and that charge was lost. With Cr refreshed
+  in phi1 and shared in phi2, the fitted leakage went from 0.970 to 1.009 a cycle (the same 32-cycle run), and
+  vin = 0.17 V at tt decodes 0.03% of full scale off instead of 1.61% (function bench at tt, extracted core). The
+  settle bench then reads 0.45 to 3.6% instead of 0.23 to 0.35%, because the output now also settles Cr's pull in
+  the integrating window; that row was already open, and its entry in signoff/pending gives both sets of figures.
+
+## Model and decimator flow
+
+Figures in this section are from `signoff sim` runs of the named command at tt and 27 C in the working tree, with
+the drawn core extracted.
+
+- **Block hold run without the loss.** The referral bench (the core with the column's switches and choppers, bench
+  phases) gave a loss of 0.2% of the state a cycle with the chop phases toggling, while the column lost 3%. The
+  model therefore takes its leakage, weights, bus terms and offsets from a least-squares fit over a short run of
+  the whole column, and only the settling, comparator and noise terms from block decks.
+- **Fit over two inputs in one conversion.** A first fit over 16 cycles at +0.16 V and 16 at -0.16 V left 505 uV
+  rms per cycle, because the bits hardly change within each half, so the input and DAC weights were nearly
+  collinear. One input with the weight ratio from the capacitors left 93 uV, but the column's input weight is
+  0.7% above that ratio, and the agreement run drifted 7.7 mV. The run now holds two conversions (-0.08 and +0.12 V)
+  separated by a reset, so the input weight and the start state that the reset leaves, which follows the input
+  (62 mV/V), are both fitted.
+- **Agreement with noise.** The first agreement run stepped the model with its noise, which the transient does not
+  have, and read 5.7 mV. The agreement command now runs the model without noise.
+- **A figure read as an error.** The parameter script first flagged every line starting with "error" in the
+  ngspice log, which stopped it on the settle deck's `error_rise_pct`. It now flags ngspice's own error lines only.
+- **Nested includes.** Decks run by the parameter script outside signoff could not find `spice/column.spice`,
+  which benches/sampler.inc includes. The script's .spiceinit adds the project's root to the source path.
+- **ABC target of the flow.** With `-period $period` in the SDC, the platform set yosys-abc's target to 0 ps
+  without a warning, because it reads the period from a `set clk_period` line or a literal. The SDC sets
+  clk_period.
+- **Slack per corner.** `report_worst_slack -corner` fails in this OpenROAD (STA-0562). The flow's hook writes each
+  corner's worst slack with `report_checks -scenes`.
+- **Stale final report.** After that report step failed, `make finish` did not run it again until its log and
+  reports were deleted.
+- **Bus terms out of range.** At tt and 85 C the fit gave a bus relaxation of -1.5 from two small coefficients, and
+  the model's bus node ran away (SNR 15.7 dB, peak state 322 V). A relaxation outside 0 to 0.9, or a negative
+  sharing term, now keeps the bus out of the model at that point, and the same point reads 79.3 dB.
+- **Slope rows tighter than the model can resolve.** The first calibration-slope rows asked for 0.9 to 1.1 from
+  11 points over +-50 uV, and six and eight of the nine points missed. The parabolic filter's quantization error
+  of about 13 uV rms at OSR 1000 moves a slope over 100 uV by about 0.1 to 0.2, while a dead zone reads near zero,
+  so the rows now take 21 points and ask for 0.5 to 1.5. Two points still miss (signoff/pending).
