@@ -87,10 +87,16 @@ def function_error(run, out):
 def linearity(run, out):
     traces = []
     for path in found(run, "spec/snr/*/snr/linearity.txt"):
+        # A row without a temperature list runs at the corner's own temperature, in a folder named after the
+        # corner alone, which repeats a point that the temperature rows already hold.
+        if path.parent.parent.name in CORNERS:
+            continue
         data = np.loadtxt(path, comments="#", ndmin=2)
         if data.shape[1] != 3 or len(data) < 2 or not np.all(np.isfinite(data)):
             raise ValueError(f"{path} is not finite columns of vin_v decoded_v deviation_v")
         traces.append((*point(path.parent.parent.name), data))
+    if not traces:
+        raise ValueError(f"{run}: no linearity file at a corner and temperature")
     figure, axes = plt.subplots(figsize=(6, 3.4))
     for _, label, data in sorted(traces, key=lambda trace: trace[0]):
         axes.plot(1e3 * data[:, 0], 1e6 * data[:, 2], ".-", label=label)

@@ -13,7 +13,7 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 SCHEMATIC_NOTE = re.compile(r"^(.*): simulated from the SPICE netlist, with no layout extracted$")
 
 # Command benches simulate no netlist of the column, so their source is named here.
-COMMAND_SOURCES = {"decimator": "Icarus", "snr": "model", "agreement": "model", "fpn": "model"}
+COMMAND_SOURCES = {"decimator": "Icarus", "flow": "OpenROAD flow", "snr": "model", "agreement": "model", "fpn": "model"}
 
 
 class TableError(Exception):

@@ -97,8 +97,14 @@ def test_linearity_with_two_columns_fails(tmp_path):
 
 
 def test_point_folder_without_temperature_fails(tmp_path):
-    linearity_file(tmp_path, "tt")
+    linearity_file(tmp_path, "tt_hot")
     with pytest.raises(ValueError, match="point folder"):
+        plots.linearity(tmp_path, tmp_path)
+
+
+def test_corner_folder_alone_is_not_a_linearity_run(tmp_path):
+    linearity_file(tmp_path, "tt")
+    with pytest.raises(ValueError, match="no linearity file"):
         plots.linearity(tmp_path, tmp_path)
 
 

@@ -82,10 +82,10 @@ The worst error is 0.51% of full scale (ss_cold, 10 mV), and four mismatch sampl
 | column power at tt | 326 uW | decimator aside | extracted |
 | first conversion after power-up | 0.61% of full scale or less | 64 cycles | extracted |
 | output common mode at the first decision | 8.3 to 26.6 mV | row missed at ff_hot | extracted |
-| SNR at OSR 1000, 64 inputs | see the README table | every corner and temperature | model |
+| SNR at OSR 1000, 64 inputs | 71.6 dB or more (72.0 dB at tt, 27 C) | every corner and temperature | model |
 | FPN after two-point trim, 30 columns | 0.0036, 0.0016, 0.0007% rms at -0.16, 0.01, 0.16 V | tt | model |
 | FPN before trim, mid-scale | 0.0043% rms | tt | model |
-| agreement of the model with a forced bitstream | 202 mV | row missed at tt, see below | model against extracted |
+| agreement of the model with a forced bitstream | 39 to 246 mV | row missed, see below | model against extracted |
 | decimator in the stock OpenROAD flow | setup slack 2.53 and 4.55 ns, hold 0.36 and 0.12 ns, no route or antenna violation | slow and fast corners, 15 ns with 5% derate | flow |
 
 The noise estimate is dominated by the charge that each swap moves with the OTA input capacitance (1200 to
