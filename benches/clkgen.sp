@@ -15,21 +15,22 @@ Xdrive clk clksrc vsrc 0 sg13g2_inv_1
 Vrst rstsrc 0 pwl(0 0 25n 0 25.1n {vdd})
 Xrst rst rstsrc vsrc 0 sg13g2_inv_1
 
-Xdut clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop1b chop2 chop2b vdd 0 clkgen
+Xdut clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db vdd 0 clkgen
 
 * OPERATING POINT
 * clk starts low and rst high, so phi2 is on and the chop flip-flop is clear. Without these guesses the operating
 * point of the latch failed at ss with fast passives and -20 C.
 .nodeset v(phi1)=0 v(phi1d)=0 v(phi1b)=1.2 v(phi1db)=1.2 v(phi2)=1.2 v(phi2d)=1.2 v(phi2b)=0 v(phi2db)=0
-.nodeset v(xdut.q)=0 v(xdut.qb)=1.2 v(chop1)=1.2 v(chop1b)=0 v(chop2)=0 v(chop2b)=1.2
+.nodeset v(xdut.q)=0 v(xdut.qb)=1.2 v(chop1)=1.2 v(chop2)=0
+.nodeset v(chop1d)=1.2 v(chop1db)=0 v(chop2d)=0 v(chop2db)=1.2
 
 * LOADS
 .include benches/phase_loads.inc
-xload phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop1b chop2 chop2b vload 0 phase_loads
+xload phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db vload 0 phase_loads
 
 .control
 set num_threads=1
-save vdd clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop1b chop2 chop2b i(vdd)
+save vdd clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db i(vdd)
 tran 2p 172n 0 5p
 
 * EDGES OF THE FIFTH CYCLE
@@ -53,17 +54,22 @@ meas tran p1drise when v(phi1d)=th rise=1 td=74n > /dev/null
 meas tran p1dbfall when v(phi1db)=th fall=1 td=74n > /dev/null
 
 * CHOP SWAPS OF THE FIFTH AND SIXTH CYCLES
-* Both swap directions, each from the clk rise to the first chop phase off and from the last on to phi2.
+* Both swap directions, each from the clk rise to the first chop switch off and from the last on to phi2. The input
+* chopper (chop1, chop2) opens first, and its lead is the time to the first output-chopper gate off.
 meas tran clkrise5 when v(clk)=th rise=1 td=59n > /dev/null
 meas tran clkrise6 when v(clk)=th rise=1 td=74n > /dev/null
 meas tran q1off5 when v(chop1)=th fall=1 td=59n > /dev/null
+meas tran q1doff5 when v(chop1d)=th fall=1 td=59n > /dev/null
+meas tran q1dboff5 when v(chop1db)=th rise=1 td=59n > /dev/null
 meas tran q2on5 when v(chop2)=th rise=1 td=59n > /dev/null
-meas tran q1boff5 when v(chop1b)=th rise=1 td=59n > /dev/null
-meas tran q2bon5 when v(chop2b)=th fall=1 td=59n > /dev/null
+meas tran q2don5 when v(chop2d)=th rise=1 td=59n > /dev/null
+meas tran q2dbon5 when v(chop2db)=th fall=1 td=59n > /dev/null
 meas tran q2off6 when v(chop2)=th fall=1 td=74n > /dev/null
+meas tran q2doff6 when v(chop2d)=th fall=1 td=74n > /dev/null
+meas tran q2dboff6 when v(chop2db)=th rise=1 td=74n > /dev/null
 meas tran q1on6 when v(chop1)=th rise=1 td=74n > /dev/null
-meas tran q2boff6 when v(chop2b)=th rise=1 td=74n > /dev/null
-meas tran q1bon6 when v(chop1b)=th fall=1 td=74n > /dev/null
+meas tran q1don6 when v(chop1d)=th rise=1 td=74n > /dev/null
+meas tran q1dbon6 when v(chop1db)=th fall=1 td=74n > /dev/null
 meas tran p2rise6 when v(phi2)=th rise=1 td=74n > /dev/null
 
 * SUPPLY OVER TEN CYCLES
@@ -80,14 +86,17 @@ let lead1 = (p1dfall - p1fall)*1e9
 let lead2 = (p2dfall - p2fall)*1e9
 let window = (p2fall - p2rise)*1e9
 let power = -iavg*v(vdd)[0]*1e6
-let chopoff5 = max(q1off5, q1boff5)
-let chopon5 = min(q2on5, q2bon5)
-let chopoff6 = max(q2off6, q2boff6)
-let chopon6 = min(q1on6, q1bon6)
+let chopoff5 = max(q1off5, max(q1doff5, q1dboff5))
+let chopon5 = min(q2on5, min(q2don5, q2dbon5))
+let chopoff6 = max(q2off6, max(q2doff6, q2dboff6))
+let chopon6 = min(q1on6, min(q1don6, q1dbon6))
 let chop_gap = 1e9*min(chopon5 - chopoff5, chopon6 - chopoff6)
-let swap_start = 1e9*min(min(q1off5, q1boff5) - clkrise5, min(q2off6, q2boff6) - clkrise6)
-let swap_end5 = max(q2on5, q2bon5)
-let swap_end6 = max(q1on6, q1bon6)
+let first5 = min(q1off5, min(q1doff5, q1dboff5))
+let first6 = min(q2off6, min(q2doff6, q2dboff6))
+let swap_start = 1e9*min(first5 - clkrise5, first6 - clkrise6)
+let chop_lead = 1e9*min(min(q1doff5, q1dboff5) - q1off5, min(q2doff6, q2dboff6) - q2off6)
+let swap_end5 = max(q2on5, max(q2don5, q2dbon5))
+let swap_end6 = max(q1on6, max(q1don6, q1dbon6))
 let swap_before_phi2 = 1e9*min(p2rise - swap_end5, p2rise6 - swap_end6)
 echo "gap_12_ns = $&gap12"
 echo "gap_21_ns = $&gap21"
@@ -95,6 +104,7 @@ echo "top_lead_1_ns = $&lead1"
 echo "top_lead_2_ns = $&lead2"
 echo "window_ns = $&window"
 echo "chop_gap_ns = $&chop_gap"
+echo "chop_lead_ns = $&chop_lead"
 echo "swap_start_ns = $&swap_start"
 echo "swap_before_phi2_ns = $&swap_before_phi2"
 echo "supply_uw = $&power"

@@ -54,4 +54,5 @@ xicalsel calsel calsel_s vddb 0 sg13g2_inv_1
 .nodeset v(xcol.phi1)=0 v(xcol.phi1d)=0 v(xcol.phi1b)=1.2 v(xcol.phi1db)=1.2
 .nodeset v(xcol.phi2)=1.2 v(xcol.phi2d)=1.2 v(xcol.phi2b)=0 v(xcol.phi2db)=0
 * rst is high at the start, so the chop flip-flop is clear and chop1 is on
-.nodeset v(xcol.xclk.q)=0 v(xcol.xclk.qb)=1.2 v(xcol.chop1)=1.2 v(xcol.chop1b)=0 v(xcol.chop2)=0 v(xcol.chop2b)=1.2
+.nodeset v(xcol.xclk.q)=0 v(xcol.xclk.qb)=1.2 v(xcol.chop1)=1.2 v(xcol.chop2)=0
+.nodeset v(xcol.chop1d)=1.2 v(xcol.chop1db)=0 v(xcol.chop2d)=0 v(xcol.chop2db)=1.2

@@ -45,7 +45,7 @@ adecimator [clk_dig rst_dig en_dig d_dig] [dump_dig valid_dig] decimator_rtl
 * mismatch sample stopped on a time step too small. That sample runs through at 5.
 set xtrtol=5
 save d db clk rst en vin_set vtg5a#branch vtg6a#branch vcmo xcol.outp xcol.outn
-save xcol.phi2 xcol.chop1 xcol.chop2 xcol.xcmp.outa xcol.xcmp.outb
+save xcol.phi2 xcol.chop1 xcol.chop2 xcol.chop1d xcol.chop2d xcol.xcmp.outa xcol.xcmp.outb
 tran 50p 2117n 0 50p
 meas tran itg5 find vtg5a#branch at=20n > /dev/null
 meas tran itg6 find vtg6a#branch at=20n > /dev/null
@@ -63,8 +63,10 @@ meas tran start_cm_error_mv find cm_error at=185n
 * TIMING RECORD
 * decide is the lower latch node of the comparator, which falls when the latch resolves.
 let phi2 = v(xcol.phi2)
-let chop1 = v(xcol.chop1)
-let chop2 = v(xcol.chop2)
+* A chop phase counts as on only while both its choppers are: the input chopper (chop1) opens first and the output
+* chopper (chop1d, two stages later) closes last, so the record holds the first switch off and the last on.
+let chop1 = 0.5*(v(xcol.chop1) + v(xcol.chop1d) - abs(v(xcol.chop1) - v(xcol.chop1d)))
+let chop2 = 0.5*(v(xcol.chop2) + v(xcol.chop2d) - abs(v(xcol.chop2) - v(xcol.chop2d)))
 let outa = v(xcol.xcmp.outa)
 let outb = v(xcol.xcmp.outb)
 let decide = 0.5*(outa + outb - abs(outa - outb))

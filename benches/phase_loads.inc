@@ -1,7 +1,6 @@
 * PHASE LOADS OF THE COLUMN
 * Every switch gate that clkgen drives in column.spice, core and the comparator, with 10 fF of wire on each phase.
-* The chop phases drive one input-chopper NMOS and one output-chopper gate on each side.
-.subckt phase_loads phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop1b chop2 chop2b vdd vss
+.subckt phase_loads phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db vdd vss
 
 * PHI1
 XT1P vss phi1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
@@ -56,21 +55,24 @@ xw2d phi2d vss cparasitic c=10f
 xw2db phi2db vss cparasitic c=10f
 
 * CHOP PHASES
+* chop1 and chop2 drive the input chopper, chop1d, chop1db, chop2d and chop2db the output chopper.
 XQ1A vss chop1 vss vss sg13_lv_nmos w=1u l=0.13u
 XQ1B vss chop1 vss vss sg13_lv_nmos w=1u l=0.13u
-XQ1C vss chop1 vss vss sg13_lv_nmos w=9u l=0.13u ng=3
-XQ1D vss chop1 vss vss sg13_lv_nmos w=9u l=0.13u ng=3
 xwq1 chop1 vss cparasitic c=10f
-XQ1E vdd chop1b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=3
-XQ1F vdd chop1b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=3
-xwq1b chop1b vss cparasitic c=10f
+XQ1C vss chop1d vss vss sg13_lv_nmos w=9u l=0.13u ng=3
+XQ1D vss chop1d vss vss sg13_lv_nmos w=9u l=0.13u ng=3
+xwq1d chop1d vss cparasitic c=10f
+XQ1E vdd chop1db vdd vdd sg13_lv_pmos w=18u l=0.13u ng=3
+XQ1F vdd chop1db vdd vdd sg13_lv_pmos w=18u l=0.13u ng=3
+xwq1db chop1db vss cparasitic c=10f
 XQ2A vss chop2 vss vss sg13_lv_nmos w=1u l=0.13u
 XQ2B vss chop2 vss vss sg13_lv_nmos w=1u l=0.13u
-XQ2C vss chop2 vss vss sg13_lv_nmos w=9u l=0.13u ng=3
-XQ2D vss chop2 vss vss sg13_lv_nmos w=9u l=0.13u ng=3
 xwq2 chop2 vss cparasitic c=10f
-XQ2E vdd chop2b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=3
-XQ2F vdd chop2b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=3
-xwq2b chop2b vss cparasitic c=10f
+XQ2C vss chop2d vss vss sg13_lv_nmos w=9u l=0.13u ng=3
+XQ2D vss chop2d vss vss sg13_lv_nmos w=9u l=0.13u ng=3
+xwq2d chop2d vss cparasitic c=10f
+XQ2E vdd chop2db vdd vdd sg13_lv_pmos w=18u l=0.13u ng=3
+XQ2F vdd chop2db vdd vdd sg13_lv_pmos w=18u l=0.13u ng=3
+xwq2db chop2db vss cparasitic c=10f
 
 .ends phase_loads

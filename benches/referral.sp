@@ -49,17 +49,20 @@ xip2 phi2 p2raw vdd vss sg13g2_inv_4
 xip2b phi2b phi2 vdd vss sg13g2_inv_4
 xip2d phi2d p2draw vdd vss sg13g2_inv_4
 xip2db phi2db phi2d vdd vss sg13g2_inv_4
+* the output chopper follows the input chopper by one and two stages, as in clkgen
 xiq1 chop1 q1raw vdd vss sg13g2_inv_4
-xiq1b chop1b chop1 vdd vss sg13g2_inv_4
+xiq1db chop1db chop1 vdd vss sg13g2_inv_4
+xiq1d chop1d chop1db vdd vss sg13g2_inv_4
 xiq2 chop2 q2raw vdd vss sg13g2_inv_4
-xiq2b chop2b chop2 vdd vss sg13g2_inv_4
+xiq2db chop2db chop2 vdd vss sg13g2_inv_4
+xiq2d chop2d chop2db vdd vss sg13g2_inv_4
 
 * INTEGRATOR
 xbias iref vbn vbnc vbp vbpc vdd vss bias
 iref vdd iref 10u
 xcore vgp vgn inp inn outp outn fbp fbn stp stn sbp sbn phi1 phi1b phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss core
 xchin vgp vgn inp inn chop1 chop2 vss column_chop_in
-xchout outp outn fbp fbn chop1 chop1b chop2 chop2b vdd vss column_chop_out
+xchout outp outn fbp fbn chop1d chop1db chop2d chop2db vdd vss column_chop_out
 xsmp stp stn sbp sbn vgp vgn pix vrin vrefp vrefn vcmi phi1 phi1d phi1db phi2 phi2d phi2db vdd vss sampler
 xldp fbp vss cparasitic c=15f
 xldn fbn vss cparasitic c=15f

@@ -52,10 +52,13 @@ xip2 phi2 p2raw vdd vss sg13g2_inv_4
 xip2b phi2b phi2 vdd vss sg13g2_inv_4
 xip2d phi2d p2draw vdd vss sg13g2_inv_4
 xip2db phi2db phi2d vdd vss sg13g2_inv_4
+* the output chopper follows the input chopper by one and two stages, as in clkgen
 xiq1 chop1 q1raw vdd vss sg13g2_inv_4
-xiq1b chop1b chop1 vdd vss sg13g2_inv_4
+xiq1db chop1db chop1 vdd vss sg13g2_inv_4
+xiq1d chop1d chop1db vdd vss sg13g2_inv_4
 xiq2 chop2 q2raw vdd vss sg13g2_inv_4
-xiq2b chop2b chop2 vdd vss sg13g2_inv_4
+xiq2db chop2db chop2 vdd vss sg13g2_inv_4
+xiq2d chop2d chop2db vdd vss sg13g2_inv_4
 
 * COLUMN WINDOW
 * The error is read from the instant the column's phi2 would close. That window is measured here, at this corner, on
@@ -64,8 +67,8 @@ xiq2b chop2b chop2 vdd vss sg13g2_inv_4
 vddw vddw 0 pwl(0 0 0.5n {vdd})
 vclkw clkw_s 0 pulse({vdd} 0 1n 100p 100p 7.4n 15n)
 xclkw clkw clkw_s vddw vss sg13g2_inv_1
-xcgw clkw vss w1 w1b w1d w1db w2 w2b w2d w2db wq1 wq1b wq2 wq2b vddw vss clkgen
-xldw w1 w1b w1d w1db w2 w2b w2d w2db wq1 wq1b wq2 wq2b vddw vss phase_loads
+xcgw clkw vss w1 w1b w1d w1db w2 w2b w2d w2db wq1 wq2 wq1d wq1db wq2d wq2db vddw vss clkgen
+xldw w1 w1b w1d w1db w2 w2b w2d w2db wq1 wq2 wq1d wq1db wq2d wq2db vddw vss phase_loads
 
 * PRESET
 * As the column's reset, with the Ci output plates held at vcmo +- state/2 rather than shorted. cmc is preset to the
@@ -87,7 +90,7 @@ xbiasr irefr vbnr vbncr vbpr vbpcr vdd vss bias
 irefr vdd irefr 10u
 xcorer vgpr vgnr inpr innr outpr outnr fbpr fbnr stpr stnr sbpr sbnr phi1 phi1b phi2 phi2b vcmo vbnr vbncr vbpr vbpcr vdd vss core
 xchinr vgpr vgnr inpr innr chop1 chop2 vss column_chop_in
-xchoutr outpr outnr fbpr fbnr chop1 chop1b chop2 chop2b vdd vss column_chop_out
+xchoutr outpr outnr fbpr fbnr chop1d chop1db chop2d chop2db vdd vss column_chop_out
 xsmpr stpr stnr sbpr sbnr vgpr vgnr pixr vrin vrefn vrefp vcmi phi1 phi1d phi1db phi2 phi2d phi2db vdd vss sampler
 xprer vgpr vgnr fbpr fbnr outpr outnr xcorer.cmc vcmi vcmo vbnr rst rstb vdd vss preset state={state}
 xldpr fbpr vss cparasitic c=15f
@@ -98,7 +101,7 @@ xbiasf ireff vbnf vbncf vbpf vbpcf vdd vss bias
 ireff vdd ireff 10u
 xcoref vgpf vgnf inpf innf outpf outnf fbpf fbnf stpf stnf sbpf sbnf phi1 phi1b phi2 phi2b vcmo vbnf vbncf vbpf vbpcf vdd vss core
 xchinf vgpf vgnf inpf innf chop1 chop2 vss column_chop_in
-xchoutf outpf outnf fbpf fbnf chop1 chop1b chop2 chop2b vdd vss column_chop_out
+xchoutf outpf outnf fbpf fbnf chop1d chop1db chop2d chop2db vdd vss column_chop_out
 xsmpf stpf stnf sbpf sbnf vgpf vgnf pixf vrin vrefp vrefn vcmi phi1 phi1d phi1db phi2 phi2d phi2db vdd vss sampler
 xpref vgpf vgnf fbpf fbnf outpf outnf xcoref.cmc vcmi vcmo vbnf rst rstb vdd vss preset state={-state}
 xldpf fbpf vss cparasitic c=15f

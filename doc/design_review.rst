@@ -129,8 +129,10 @@ built yet, the entry names the part that will carry it, and signoff/pending list
        agreement row allows 40 uV a cycle. Each chop swap moves the OTA input capacitance between the islands.
      - serious
      - The model takes its leakage from a transistor run with the chop swaps. The block hold run showed 0.2% a
-       cycle where the column lost 3%, so it is a 2 x 20-cycle run of the whole column, fitted cycle by cycle.
-     - agreement command; the row is open, see signoff/pending
+       cycle where the column lost 3%, so it is a 2 x 20-cycle run of the whole column, with a three-cycle reset
+       between the conversions, fitted cycle by cycle. The fit also holds the summing islands' common-mode
+       settling after rst (L11).
+     - agreement command, row agreement
    * - R17
      - Decoding with 0.2 V while the DAC is 0.22 V puts vin = 0.17 V 3.9% of full scale off.
      - serious
@@ -215,4 +217,21 @@ built yet, the entry names the part that will carry it, and signoff/pending list
      - The results table is generated from the sign-off run's spec/values.csv and report.json by
        python/results_table.py (`make results`).
      - tests/test_results_table.py
-
+   * - L10
+     - Both choppers took chop1 and chop2, and the output chopper's PMOS took chop1b, made one stage ahead of chop1.
+       The output switches opened first and kicked the loop in proportion to the state while the OTA inputs were
+       still on the islands, and the inputs carried that kick to the other island: the column gained 1.2% of its
+       state a cycle on the extracted core, which gave the loop dead bands near the calibration levels.
+     - serious
+     - clkgen makes chop1db and chop1d (chop2db and chop2d) one and two stages after chop1 (chop2) for the output
+       chopper, so the input chopper opens first and closes first, and the chop non-overlap waits for chop1d.
+     - clkgen bench (chop_gap_ns over all six gates, chop_lead_ns printed); agreement command through the fitted
+       leakage; doc/failures.md
+   * - L11
+     - rst holds the islands at vcmi, and their common mode then settles towards vcmi - vin/2 by about 0.7 a cycle.
+       The drawn core turns about 5% of each common-mode step into a differential step, so a model without it missed
+       the first ten steps of every conversion.
+     - minor
+     - The model adds cm_gain vin cm_pole^n to step n, fitted with the other terms from the fourth step on, and
+       starts from the state that its first three steps carry onto the fitted ones.
+     - agreement command; tests/test_model.py (the fit recovers a known cm_gain and cm_pole)

@@ -15,11 +15,13 @@ module column_model #(
   real sigma;         // noise a cycle at the integrator output
   real tau, slew;     // settling time constant (ns) and slew rate (V/ns) of a step
   real window;        // integration window (ns)
-  real v0, v0_slope;  // state that the release of rst leaves, and its part that follows the input
+  real v0, v0_slope;  // start state of the model after rst, and its part that follows the input
+  real cm_gain;       // part of the summing islands' common-mode settling that turns differential
+  real cm_pole;       // what is left of that settling after each cycle
   integer seed;
 
   // STATE
-  real u, s, v, dac, step, target;
+  real u, s, v, z, dac, step, target;
   integer y, y_previous, chop, cycle, job, bit_value, count;
   integer inputs_file, bits_file, out_file;
   reg [8*256:1] inputs_path, bits_path, out_path;
@@ -75,6 +77,8 @@ module column_model #(
     window = plus_real("window");
     v0 = plus_real("v0");
     v0_slope = plus_real("v0_slope");
+    cm_gain = plus_real("cm_gain");
+    cm_pole = plus_real("cm_pole");
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("inputs=%s", inputs_path) || !$value$plusargs("out=%s", out_path)) begin
       $display("column_model: +inputs and +out are needed");
@@ -103,9 +107,11 @@ module column_model #(
     job = 0;
     while ($fscanf(inputs_file, "%f", u) == 1) begin
       // RESET
-      // rst clears Ci and leaves the bus settled at the input, with the first chop phase straight.
+      // rst clears Ci and leaves the bus settled at the input, with the first chop phase straight. It also holds the
+      // summing islands at vcmi, and their common mode then settles towards a level that follows the input.
       v = v0 + v0_slope * u;
       s = u;
+      z = u;
       y_previous = -1;
       chop = 1;
       $fwrite(out_file, "input %0d %.9e\n", job, u);
@@ -130,7 +136,8 @@ module column_model #(
         // INTEGRATOR
         target = bi * s - bd * y * vref + chop * oc + o;
         step = settle(target);
-        v = a * v + step + sigma * $itor($dist_normal(seed, 0, 1000000)) / 1.0e6;
+        v = a * v + step + cm_gain * z + sigma * $itor($dist_normal(seed, 0, 1000000)) / 1.0e6;
+        z = cm_pole * z;
         $fwrite(out_file, "cycle %0d %0d %.9e\n", cycle, (y + 1) / 2, v);
 
         y_previous = y;

@@ -21,7 +21,8 @@ COLUMNS = 8
 
 # A typical column. It only shapes the bitstreams, because every word is checked against the bits that were driven.
 COLUMN = model.Parameters(a=0.998, bi=0.5, bd=0.5, oc=0.002, o=0.0002, k=0.013, r=0.14, voc=0.0, sigma=30e-6,
-                          tau=0.7, slew=0.3, window=7.5, v0=0.0, v0_slope=0.0)
+                          tau=0.7, slew=0.3, window=7.5, v0=0.0, v0_slope=0.0, cm_gain=0.0,
+                          cm_pole=0.0)
 SEED = 11
 SPAN = 0.19  # largest input magnitude (V), just inside half of parabolic.FULL_SCALE
 

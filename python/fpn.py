@@ -46,7 +46,8 @@ def main():
         bi, bd, cs = model_params.capacitor_weights(folder / "capacitors", setting)
         k, r = bus(cs)
         column = model.Parameters(a=leakage(gain_db, bi), bi=bi, bd=bd, oc=0.0, o=0.0, k=k, r=r, voc=trip,
-                                  sigma=0.0, tau=0.0, slew=1.0, window=7.5, v0=0.0, v0_slope=0.0)
+                                  sigma=0.0, tau=0.0, slew=1.0, window=7.5, v0=0.0, v0_slope=0.0,
+                                  cm_gain=0.0, cm_pole=0.0)
         column.save(folder / "parameters.json")
 
         levels = list(calibration.NOMINAL) + list(CHECKS.values())

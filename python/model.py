@@ -31,8 +31,10 @@ class Parameters:
     tau: float        # settling time constant (ns)
     slew: float       # slew rate (V/ns)
     window: float     # integration window (ns)
-    v0: float         # state that the release of rst leaves (V)
+    v0: float         # start state after rst (V)
     v0_slope: float   # part of it that follows the input
+    cm_gain: float    # differential part of the islands' common-mode settling after rst, per volt of input
+    cm_pole: float    # that settling's factor a cycle
 
     def save(self, path):
         Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")

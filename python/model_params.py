@@ -24,6 +24,9 @@ TPER_NS = 15.0
 TRISE0_NS = 185.0
 FIT_INPUTS = (-0.08, 0.12)
 FIT_CYCLES = 20
+RESET_CYCLES = 3
+FIRST_STEP = 3
+CM_POLES = np.arange(0.40, 0.951, 0.01)
 
 
 class SimulationError(ModelError):
@@ -103,23 +106,63 @@ def cycles(path, first_rise_ns):
     return rises, states, bits, phases * phases[0]
 
 
+def row(vin, n, state, bits, phases, pole):
+    """Terms of step n: offset, input, bit, the two bits before it (-1 in rst), state, chop and common mode."""
+    return [1.0, vin, bits[n], bits[n - 1] if n > 0 else -1, bits[n - 2] if n > 1 else -1,
+            state, phases[n], vin * pole ** n]
+
+
+def design(conversions, pole):
+    """Rows of the per-cycle fit from FIRST_STEP on, and the steps that they explain."""
+    rows, steps = [], []
+    for vin, states, bits, phases in conversions:
+        for n in range(FIRST_STEP, len(states) - 1):
+            rows.append(row(vin, n, states[n], bits, phases, pole))
+            steps.append(states[n + 1] - states[n])
+    return np.array(rows), np.array(steps)
+
+
+def effective_start(vin, states, bits, phases, pole, coefficients):
+    """The start from which FIRST_STEP fitted steps, with the conversion's bits, land on states[FIRST_STEP].
+
+    The steps are affine in the state, so two trial starts give it.
+    """
+    def land(start):
+        state = start
+        for n in range(FIRST_STEP):
+            state += np.dot(row(vin, n, state, bits, phases, pole), coefficients)
+        return state
+
+    low, high = land(0.0), land(1.0)
+    return (states[FIRST_STEP] - low) / (high - low)
+
+
 def fit(conversions):
     """Least squares on v[n+1] - v[n] over two or more conversions, mapped onto the model's parameters.
 
-    Each conversion is (vin, states, bits, phases), with states[0] the state before the first decision.
+    Each conversion is (vin, states, bits, phases), with states[0] the state before the first decision. The pole of
+    the islands' common-mode settling is the one that leaves the least residue.
     """
-    rows, steps, starts = [], [], []
-    for vin, states, bits, phases in conversions:
-        starts.append((vin, states[0]))
-        for n in range(3, len(states) - 1):
-            rows.append([1.0, vin, bits[n], bits[n - 1], bits[n - 2], states[n], phases[n]])
-            steps.append(states[n + 1] - states[n])
-    if len(rows) < 24 or len({vin for vin, _ in starts}) < 2:
-        raise ModelError(f"{len(rows)} usable cycles at {len(starts)} inputs are too few for the fit")
-    rows, steps = np.array(rows), np.array(steps)
-    coefficients, *_ = np.linalg.lstsq(rows, steps, rcond=None)
-    residue = steps - rows @ coefficients
-    c0, c_input, c_bit, c_bus1, c_bus2, c_state, c_phase = coefficients
+    if len({vin for vin, *_ in conversions}) < 2:
+        raise ModelError(f"{len(conversions)} conversions at one input are too few for the fit")
+    rows, _ = design(conversions, 0.0)
+    if len(rows) < 24:
+        raise ModelError(f"{len(rows)} usable cycles are too few for the fit")
+    best = None
+    for pole in CM_POLES:
+        rows, steps = design(conversions, pole)
+        coefficients, *_ = np.linalg.lstsq(rows, steps, rcond=None)
+        residue = steps - rows @ coefficients
+        if best is None or np.std(residue) < best[0]:
+            best = (np.std(residue), pole, coefficients)
+    rms, pole, coefficients = best
+    c0, c_input, c_bit, c_bus1, c_bus2, c_state, c_phase, c_cm = coefficients
+
+    # START STATE
+    # The first steps after rst carry a disturbance that the per-cycle terms do not hold (up to 0.5 mV a step at
+    # tt), so the start state is the one from which the fitted steps land on the state after FIRST_STEP cycles.
+    starts = [(vin, effective_start(vin, states, bits, phases, pole, coefficients))
+              for vin, states, bits, phases in conversions]
 
     # c_input = bi (1 - k/(1 - r)), c_bit = -bd vref, c_bus1 = bi k vref, c_bus2 = bi k r vref
     # The bus terms are small beside the fit's residue at some corners, and a relaxation outside 0 to 0.9 would
@@ -140,27 +183,31 @@ def fit(conversions):
         "oc": c_phase,
         "v0": start,
         "v0_slope": start_slope,
-        "fit_rms_v": float(np.std(residue)),
+        "cm_gain": c_cm,
+        "cm_pole": pole,
+        "fit_rms_v": float(rms),
         "fit_cycles": len(rows),
     }
 
 
 def column_terms(folder, setting):
-    """Two conversions in one run, the second after a reset in which the input steps.
+    """Two conversions in one run, the second after a reset of RESET_CYCLES cycles in which the input steps.
 
-    rst is raised and released while clk is low, as in every bench.
+    rst is raised and released while clk is low, as in every bench. A reset of one cycle left the second conversion
+    starting 32 mV away from where a conversion after a long reset starts, and three cycles bring it within 0.1 mV.
     """
     first, second = FIT_INPUTS
-    second_rise = TRISE0_NS + (FIT_CYCLES + 1) * TPER_NS
+    second_rise = TRISE0_NS + (FIT_CYCLES + RESET_CYCLES) * TPER_NS
+    reset = second_rise - 5 - RESET_CYCLES * TPER_NS
     simulate(folder, "model/column_run.sp", setting,
-             {"vin": first, "vin_late": second, "cycles": 2 * FIT_CYCLES + 1,
-              "t_late": f"{second_rise - 20}n", "t_rst2": f"{second_rise - 20}n",
-              "t_rel2": f"{second_rise - 5}n"})
+             {"vin": first, "vin_late": second, "cycles": 2 * FIT_CYCLES + RESET_CYCLES,
+              "t_late": f"{reset}n", "t_rst2": f"{reset}n", "t_rel2": f"{second_rise - 5}n"})
     rises, states, bits, phases = cycles(Path(folder) / "column_run.txt", TRISE0_NS)
     split = int(np.searchsorted(rises, second_rise - 1.0))
-    if split < FIT_CYCLES - 1 or len(rises) - split < FIT_CYCLES:
+    if split < FIT_CYCLES + RESET_CYCLES - 1 or len(rises) - split < FIT_CYCLES:
         raise ModelError(f"the column run gave {len(rises)} cycles, split at {split}")
-    return fit([(first, states[:split - 1], bits[:split - 1], phases[:split - 1]),
+    end = split - RESET_CYCLES
+    return fit([(first, states[:end], bits[:end], phases[:end]),
                 (second, states[split:], bits[split:], phases[split:] * phases[split])])
 
 
@@ -226,7 +273,8 @@ def parameters(setting, folder=None):
     found = Parameters(a=column["a"], bi=column["bi"] / settled, bd=column["bd"] / settled,
                        oc=column["oc"] / settled, o=column["o"] / settled, k=column["k"], r=column["r"],
                        voc=trip, sigma=column["bi"] * noise, tau=settle["tau"], slew=settle["slew"],
-                       window=settle["window"], v0=column["v0"], v0_slope=column["v0_slope"])
+                       window=settle["window"], v0=column["v0"], v0_slope=column["v0_slope"],
+                       cm_gain=column["cm_gain"], cm_pole=column["cm_pole"])
     found.save(folder / "parameters.json")
     (folder / "fit.txt").write_text("".join(f"{name} = {value}\n" for name, value in column.items()))
     return found, column

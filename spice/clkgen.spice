@@ -1,4 +1,4 @@
-.subckt clkgen clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop1b chop2 chop2b vdd vss
+.subckt clkgen clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db vdd vss
 
 * INPUT
 * clk reaches the phase 2 gate two delay cells late, so phi2 holds on past the
@@ -48,15 +48,24 @@ Xcd3 cd3 cd2 vdd vss sg13g2_dlygate4sd3_1
 Xtoggle q qb cd3 qb rstb vdd vss sg13g2_dfrbp_1
 
 * CHOP NON-OVERLAP
+* Each NOR waits for the other phase's delayed (last-off) output plus one delay cell.
 Xnc1 c1set q fc2 vdd vss sg13g2_nor2_1
 Xnc2 c2set qb fc1 vdd vss sg13g2_nor2_1
-Xfc1 fc1 chop1 vdd vss sg13g2_dlygate4sd2_1
-Xfc2 fc2 chop2 vdd vss sg13g2_dlygate4sd2_1
+Xfc1 fc1 chop1d vdd vss sg13g2_dlygate4sd2_1
+Xfc2 fc2 chop2d vdd vss sg13g2_dlygate4sd2_1
+
+* CHOP DRIVERS
+* chop1 and chop2 drive the input chopper. The output chopper's pair follows one and two stages later, so the
+* input chopper opens first and the OTA inputs keep only the settled error when they leave their islands. Opened
+* together with the output chopper's PMOS one stage ahead, the inputs carried the switches' kick on fbp and fbn,
+* which is in proportion to the state, to the other island: the column gained 1.2% of its state a cycle (2.6% on
+* the schematic core, 0.1% loss with ideal output switches).
 Xc1a c1a c1set vdd vss sg13g2_inv_1
 Xchop1 chop1 c1a vdd vss sg13g2_inv_2
-Xchop1b chop1b c1set vdd vss sg13g2_inv_1
+Xchop1db chop1db chop1 vdd vss sg13g2_inv_2   $ two 18u PMOS gates
+Xchop1d chop1d chop1db vdd vss sg13g2_inv_2   $ two 9u NMOS gates
 Xc2a c2a c2set vdd vss sg13g2_inv_1
 Xchop2 chop2 c2a vdd vss sg13g2_inv_2
-Xchop2b chop2b c2set vdd vss sg13g2_inv_1
-
+Xchop2db chop2db chop2 vdd vss sg13g2_inv_2
+Xchop2d chop2d chop2db vdd vss sg13g2_inv_2
 .ends

@@ -22,6 +22,8 @@ XC2 b crossed c vss sg13_lv_nmos w=1u l=0.13u
 .ends column_chop_in
 
 * OUTPUT CHOPPER
+* Driven by chop1d, chop1db, chop2d and chop2db, which follow the input chopper's phases, so it opens after the
+* input chopper and closes after it.
 * a b are the OTA outputs, c d the Ci output plates (fbp fbn). The gates sit in the feedback path at mid-rail,
 * where ss_cold leaves both halves weak. At the sampling gate's width the holding loop lost 11 degrees of phase
 * margin at ss_cold, and at twice that width the junctions on outp and fbp slowed the integrating step.
@@ -39,14 +41,14 @@ XC2P b crossedb c vdd sg13_lv_pmos w=18u l=0.13u ng=3
 .subckt column vpix vrin vcallo vcalhi vrefp vrefn vcmi vcmo iref clk rst cal calsel d db vdd vss
 
 * CELLS
-xclk clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop1b chop2 chop2b vdd vss clkgen
+xclk clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db vdd vss clkgen
 xbias iref vbn vbnc vbp vbpc vdd vss bias
 xcore vgp vgn inp inn outp outn fbp fbn stp stn sbp sbn phi1 phi1b phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss core
 xcmp fbp fbn phi1 d db vdd vss comparator
 
 * CHOPPERS
 xchin vgp vgn inp inn chop1 chop2 vss column_chop_in
-xchout outp outn fbp fbn chop1 chop1b chop2 chop2b vdd vss column_chop_out
+xchout outp outn fbp fbn chop1d chop1db chop2d chop2db vdd vss column_chop_out
 
 * INPUT MUX
 * static during a conversion, so series resistance only adds to the sampling time constant

@@ -12,19 +12,21 @@ import parabolic
 import snr
 
 IDEAL = model.Parameters(a=1.0, bi=0.5, bd=0.5, oc=0.0, o=0.0, k=0.0, r=0.0, voc=0.0, sigma=0.0,
-                         tau=0.0, slew=1.0, window=7.5, v0=0.0, v0_slope=0.0)
+                         tau=0.0, slew=1.0, window=7.5, v0=0.0, v0_slope=0.0, cm_gain=0.0, cm_pole=0.0)
 LEAKY = model.Parameters(a=0.97, bi=0.52, bd=0.49, oc=3e-3, o=2e-4, k=0.013, r=0.14, voc=1e-3, sigma=0.0,
-                         tau=0.0, slew=1.0, window=7.5, v0=-4e-3, v0_slope=0.0)
+                         tau=0.0, slew=1.0, window=7.5, v0=-4e-3, v0_slope=0.0, cm_gain=-0.011,
+                         cm_pole=0.67)
 
 
 def recurrence(parameters, vin, bits):
     """The model's equations, written out again for the test."""
     p = parameters
-    v, s, previous, chop, states = p.v0 + p.v0_slope * vin, vin, -1, 1, []
+    v, s, z, previous, chop, states = p.v0 + p.v0_slope * vin, vin, vin, -1, 1, []
     for bit in bits:
         y = 2 * bit - 1
         s = vin + p.k * (previous * parabolic.VREF - vin) + p.r * (s - vin)
-        v = p.a * v + p.bi * s - p.bd * y * parabolic.VREF + chop * p.oc + p.o
+        v = p.a * v + p.bi * s - p.bd * y * parabolic.VREF + chop * p.oc + p.o + p.cm_gain * z
+        z *= p.cm_pole
         states.append(v)
         previous, chop = y, -chop
     return np.array(states)
@@ -85,13 +87,14 @@ def test_parameters_missing_a_field_fail(tmp_path):
 
 # PARAMETER FIT
 def synthetic_conversion(p, vin, count, rng):
-    v, s, previous = p.v0 + p.v0_slope * vin, vin, -1
+    v, s, z, previous = p.v0 + p.v0_slope * vin, vin, vin, -1
     states, bits, phases = [v], [], []
     for n in range(count):
         y = 1 if v - p.voc + 2e-3 * rng.standard_normal() > 0 else -1
         chop = 1 - 2 * (n % 2)
         s = vin + p.k * (previous * parabolic.VREF - vin) + p.r * (s - vin)
-        v = p.a * v + p.bi * s - p.bd * y * parabolic.VREF + chop * p.oc + p.o
+        v = p.a * v + p.bi * s - p.bd * y * parabolic.VREF + chop * p.oc + p.o + p.cm_gain * z
+        z *= p.cm_pole
         states.append(v)
         bits.append(y)
         phases.append(chop)
@@ -109,8 +112,11 @@ def test_fit_recovers_known_terms():
     assert found["oc"] == pytest.approx(p.oc, rel=1e-2)
     assert found["k"] == pytest.approx(p.k, rel=0.1)
     assert found["o"] == pytest.approx(p.o, abs=1e-4)
-    assert found["v0"] == pytest.approx(p.v0, abs=1e-9)
-    assert found["v0_slope"] == pytest.approx(0.06, rel=1e-6)
+    assert found["cm_pole"] == pytest.approx(p.cm_pole, abs=0.015)
+    assert found["cm_gain"] == pytest.approx(p.cm_gain, rel=0.1)
+    # The fit's bus holds two bits, so its first steps differ from the full recursion by about bi k r vref.
+    assert found["v0"] == pytest.approx(p.v0, abs=5e-4)
+    assert found["v0_slope"] == pytest.approx(0.06, abs=5e-3)
 
 
 def test_fit_needs_two_inputs():

@@ -11,7 +11,8 @@ CMOS Image Sensors" (Sections II and III), with the departures listed in the dat
 clock rate, because the parabolic filter passes its flicker noise with unit gain. An input chopper sits between the
 summing islands (vgp, vgn) and the OTA inputs, and an output chopper between the OTA outputs and the Ci output plates
 (fbp, fbn), which the comparator reads. Both swap in phi1, after the comparator has latched and at least 3 ns before
-phi2. The core (OTA, boosters, CMFB, Cs and Ci) is drawn by layout/core.py, and the column's benches simulate its
+phi2, and the input chopper opens and closes first, so that the OTA inputs leave their islands before the output
+switches disturb the loop. The core (OTA, boosters, CMFB, Cs and Ci) is drawn by layout/core.py, and the column's benches simulate its
 extracted netlist.
 
 ```
@@ -110,7 +111,7 @@ plan change. The drawn core alone passes DRC, LVS and its extracted gain row in 
 Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges with
 `make crossings` (configuration crossings/crossings.toml, on top of signoff/dercol.toml) in the working tree of
 this design on 2026-12-22. Figures are from the extracted core and the schematics of the other blocks. They predate
-the move of the CMFB's Cr sharing to phi2 and were not repeated for it.
+the move of the CMFB's Cr sharing to phi2 and the delayed output-chopper phases, and were not repeated for either.
 
 | crossing | process, vdd, temperature, passives | result |
 | --- | --- | --- |
@@ -166,8 +167,9 @@ Run the tests:
 The model's rows are commands in signoff/dercol.toml: agreement (a 128-cycle transistor conversion at 0.17 V with its
 bits forced into the model), snr (64 inputs at OSR 1000 on the model, with the peak state and the slopes at the
 calibration levels) and fpn (one mismatch sample a run, trimmed by python/calibration.py). Each runs
-python/model_params.py first, which fits the leakage, weights, bus terms, offsets and start state to a run of the
-whole column holding two conversions, and takes the settling, comparator and noise terms from their block decks at
+python/model_params.py first, which fits the leakage, weights, bus terms, offsets, the islands' common-mode settling
+after rst and the start state to a run of the whole column holding two conversions with a three-cycle reset between
+them, and takes the settling, comparator and noise terms from their block decks at
 the same corner, temperature and seed. The fpn command, which must stay within seconds a sample, takes the weights
 from the extracted capacitors and the leakage from the OTA's DC gain instead, so its columns leak less than the
 fitted column does.

@@ -124,18 +124,24 @@ CMOS Image Sensors". It departs from it as follows.
   1333.3 clocks.
 - The OTA is chopped at half the clock rate, because the parabolic filter passes its flicker noise with unit gain.
   The chop swap lands in phi1 after the comparator has latched, and the CMFB shares its refresh capacitors with the
-  outputs in phi2, so that nothing pulls the outputs just before a swap.
+  outputs in phi2, so that nothing pulls the outputs just before a swap. The input chopper opens before the output
+  chopper, so the OTA inputs leave their islands before the output switches kick the loop. clkgen therefore has
+  delayed copies of the chop phases (chop1d, chop1db, chop2d, chop2db) for the output chopper in place of the
+  plain complements.
 
 ## Limits and open items
 
 - The settling row is missed on the drawn core (0.45 to 3.61% against 0.2%). With the CMFB sharing Cr in phi2 the
   window also settles Cr's pull on the outputs, and the boosters ring at about 140 MHz with the drawn core's wiring
-  on the folding nodes. The conversion keeps the charge of each cycle, so the function and SNR figures hold, but
-  the row needs a floor plan with each booster beside the cascodes it drives.
+  on the folding nodes. The function rows hold, but the row needs a floor plan with each booster beside the
+  cascodes it drives.
 - The output common mode at the first decision is 26.6 mV off at ff_hot against 20 mV.
-- The model's agreement row is missed. The column fit gives a leakage slightly above one (1.006 to 1.014 a cycle
-  at most corners), so with the bits forced any start error grows several times over 128 cycles. The start state
-  that the reset leaves is also modelled from two conversions only.
+- The drawn core loses 0.8 to 2.5% of the integrator state a cycle through the chop swaps, because its booster
+  loops leave about 0.6% of the state on the OTA inputs when the input chopper opens. At ss_cold and -20 C the
+  swap also starts late (3.9 ns after the clk rise) and the OTA is still recovering from it when phi2 begins. The
+  model therefore reads 62 dB SNR there against 68 dB, the agreement row is missed at ss_cold, and the loss gives
+  the loop a dead band at the high calibration level at ff_hot. The same floor plan that the settling row needs is
+  the next step.
 - The fpn command takes its leakage from the OTA's DC gain rather than the column fit, to stay within seconds a
   sample, so its columns leak less than the fitted column.
 - signoff/pending holds each open row with its best figure and its attempts.

@@ -157,6 +157,18 @@ unless they say extracted.
   vin = 0.17 V at tt decodes 0.03% of full scale off instead of 1.61% (function bench at tt, extracted core). The
   settle bench then reads 0.45 to 3.6% instead of 0.23 to 0.35%, because the output now also settles Cr's pull in
   the integrating window; that row was already open, and its entry in signoff/pending gives both sets of figures.
+- **Output chopper opened ahead of the input chopper.** After the CMFB change the column still gained about 1.2% of
+  its state a cycle (fitted leakage 1.012 at tt on the extracted core, 1.026 on the schematic core). Both choppers
+  took chop1 and chop2, and the output chopper's PMOS took chop1b, made one stage ahead of chop1. Its switches
+  therefore opened first, and their channel charge, which follows the voltages on fbp and fbn and so the state,
+  kicked the loop while the OTA inputs were still on the islands. The inputs then left with that kick and handed it
+  to the other island. These are two-conversion runs of model/column_run.sp at tt, run directly with ngspice on
+  variants of the column: with ideal output-chopper switches the schematic core leaked 0.9994 a cycle, with ideal
+  input-chopper switches 1.045, with an ideal comparator input the extracted core still gave 1.013, and with a
+  twice-as-long phi2 1.014. clkgen now makes chop1db and chop1d one and two stages after chop1 for the output
+  chopper, so the input chopper opens first, and the same runs give 0.999 on the schematic core and 0.992 on the
+  extracted core. A fourth delay cell before the chop flip-flop, which gives the OTA more time to settle before the
+  swap, moved the extracted core only to 0.994 and was not kept.
 
 ## Model and decimator flow
 
@@ -193,3 +205,26 @@ the drawn core extracted.
   11 points over +-50 uV, and six and eight of the nine points missed. The parabolic filter's quantization error
   of about 13 uV rms at OSR 1000 moves a slope over 100 uV by about 0.1 to 0.2, while a dead zone reads near zero,
   so the rows now take 21 points and ask for 0.5 to 1.5. Two points still miss (signoff/pending).
+- **One-cycle reset between the fit's conversions.** The fit run's second reset lasted one cycle, and the second
+  conversion started 32 mV away from where a conversion after a long reset starts (-8.6 mV against 23.5 mV at
+  +0.12 V, tt, extracted core). The model's start state, a line through the two, then missed the agreement run at
+  0.17 V by 36 mV. The reset now lasts three cycles, as the blanking allows at least two, and the second start lies
+  within 0.1 mV of the long-reset line.
+- **Start of every conversion.** rst holds the summing islands at vcmi, and in the conversion their common mode
+  settles to about vcmi - vin/2 (177 mV at vin = 0.17 V, tt), by a factor of about 0.7 a cycle. On the extracted
+  core about 5% of each common-mode step turns differential, through the unequal wiring of the two sampling
+  branches, so the first ten steps of a conversion missed the per-cycle fit by up to 0.5 mV and the agreement run
+  by 6 mV at its worst. The first three steps also carry a disturbance that no per-cycle term holds. The model now
+  adds cm_gain times vin times cm_pole to the n-th power to each step, the fit takes cm_pole from 0.40 to 0.95 as
+  the value that leaves the least residue (0.67 at tt) and uses the steps from the fourth on, and the start state is
+  the one from which the model's first three steps land on the state after them. On the tt runs above the fit then
+  leaves 20 uV rms a step instead of 88 uV, and the model with the agreement run's bits stays within 0.54 mV of it.
+- **SNR at ss_cold and -20 C after the chopper order.** With the input chopper opening first, the model reads 62.0 dB
+  at ss_cold and -20 C (snr command, working tree), where the earlier column's model read 74.6 dB. The output
+  switches' kick had cancelled part of a loss that the drawn core shows with either order: its booster loops leave
+  about 0.6% of the state on the OTA inputs when the input chopper opens (0.03% on the schematic core), and the
+  fitted leakage is 0.992 at tt, 0.988 at ff_hot and 0.975 at ss_cold and -20 C. There the swap starts 3.9 ns after
+  the clk rise and the OTA is still recovering from it in phi2, and steps from states beyond 0.12 V miss the
+  per-cycle fit by up to 6.6 mV (2.9 mV rms over the fit, 0.30 mV without them). Unchopped, the same column at that
+  point leaks 0.981 a cycle with the same 2.9 mV residue. A fourth delay cell before the chop flip-flop gave 0.974
+  and was not kept. The row stays in signoff/pending until the booster floor plan is drawn.
