@@ -15,22 +15,22 @@ Xdrive clk clksrc vsrc 0 sg13g2_inv_1
 Vrst rstsrc 0 pwl(0 0 25n 0 25.1n {vdd})
 Xrst rst rstsrc vsrc 0 sg13g2_inv_1
 
-Xdut clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db vdd 0 clkgen
+Xdut clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db phir phirb vdd 0 clkgen
 
 * OPERATING POINT
 * clk starts low and rst high, so phi2 is on and the chop flip-flop is clear. Without these guesses the operating
 * point of the latch failed at ss with fast passives and -20 C.
 .nodeset v(phi1)=0 v(phi1d)=0 v(phi1b)=1.2 v(phi1db)=1.2 v(phi2)=1.2 v(phi2d)=1.2 v(phi2b)=0 v(phi2db)=0
 .nodeset v(xdut.q)=0 v(xdut.qb)=1.2 v(chop1)=1.2 v(chop2)=0
-.nodeset v(chop1d)=1.2 v(chop1db)=0 v(chop2d)=0 v(chop2db)=1.2
+.nodeset v(chop1d)=1.2 v(chop1db)=0 v(chop2d)=0 v(chop2db)=1.2 v(phir)=0 v(phirb)=1.2
 
 * LOADS
 .include benches/phase_loads.inc
-xload phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db vload 0 phase_loads
+xload phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db phir phirb vload 0 phase_loads
 
 .control
 set num_threads=1
-save vdd clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db i(vdd)
+save vdd clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db phir phirb i(vdd)
 tran 2p 172n 0 5p
 
 * EDGES OF THE FIFTH CYCLE
@@ -40,6 +40,8 @@ meas tran p1fall when v(phi1)=th fall=1 td=66n > /dev/null
 meas tran p1brise when v(phi1b)=th rise=1 td=66n > /dev/null
 meas tran p1dfall when v(phi1d)=th fall=1 td=66n > /dev/null
 meas tran p1dbrise when v(phi1db)=th rise=1 td=66n > /dev/null
+meas tran prfall when v(phir)=th fall=1 td=66n > /dev/null
+meas tran prbrise when v(phirb)=th rise=1 td=66n > /dev/null
 meas tran p2rise when v(phi2)=th rise=1 td=66n > /dev/null
 meas tran p2bfall when v(phi2b)=th fall=1 td=66n > /dev/null
 meas tran p2drise when v(phi2d)=th rise=1 td=66n > /dev/null
@@ -71,12 +73,14 @@ meas tran q1on6 when v(chop1)=th rise=1 td=74n > /dev/null
 meas tran q1don6 when v(chop1d)=th rise=1 td=74n > /dev/null
 meas tran q1dbon6 when v(chop1db)=th fall=1 td=74n > /dev/null
 meas tran p2rise6 when v(phi2)=th rise=1 td=74n > /dev/null
+meas tran prrise5 when v(phir)=th rise=1 td=59n > /dev/null
+meas tran prrise6 when v(phir)=th rise=1 td=74n > /dev/null
 
 * SUPPLY OVER TEN CYCLES
 meas tran iavg avg i(vdd) from=16n to=166n > /dev/null
 
 * FIGURES
-let off1 = max(max(p1fall, p1brise), max(p1dfall, p1dbrise))
+let off1 = max(max(max(p1fall, p1brise), max(p1dfall, p1dbrise)), max(prfall, prbrise))
 let on2 = min(min(p2rise, p2bfall), min(p2drise, p2dbfall))
 let off2 = max(max(p2fall, p2brise), max(p2dfall, p2dbrise))
 let on1 = min(min(p1rise, p1bfall), min(p1drise, p1dbfall))
@@ -98,6 +102,7 @@ let chop_lead = 1e9*min(min(q1doff5, q1dboff5) - q1off5, min(q2doff6, q2dboff6) 
 let swap_end5 = max(q2on5, max(q2don5, q2dbon5))
 let swap_end6 = max(q1on6, max(q1don6, q1dbon6))
 let swap_before_phi2 = 1e9*min(p2rise - swap_end5, p2rise6 - swap_end6)
+let refresh_after_break = 1e9*min(prrise5 - first5, prrise6 - first6)
 echo "gap_12_ns = $&gap12"
 echo "gap_21_ns = $&gap21"
 echo "top_lead_1_ns = $&lead1"
@@ -107,6 +112,7 @@ echo "chop_gap_ns = $&chop_gap"
 echo "chop_lead_ns = $&chop_lead"
 echo "swap_start_ns = $&swap_start"
 echo "swap_before_phi2_ns = $&swap_before_phi2"
+echo "refresh_after_break_ns = $&refresh_after_break"
 echo "supply_uw = $&power"
 .endc
 

@@ -55,4 +55,4 @@ xicalsel calsel calsel_s vddb 0 sg13g2_inv_1
 .nodeset v(xcol.phi2)=1.2 v(xcol.phi2d)=1.2 v(xcol.phi2b)=0 v(xcol.phi2db)=0
 * rst is high at the start, so the chop flip-flop is clear and chop1 is on
 .nodeset v(xcol.xclk.q)=0 v(xcol.xclk.qb)=1.2 v(xcol.chop1)=1.2 v(xcol.chop2)=0
-.nodeset v(xcol.chop1d)=1.2 v(xcol.chop1db)=0 v(xcol.chop2d)=0 v(xcol.chop2db)=1.2
+.nodeset v(xcol.chop1d)=1.2 v(xcol.chop1db)=0 v(xcol.chop2d)=0 v(xcol.chop2db)=1.2 v(xcol.phir)=0 v(xcol.phirb)=1.2

@@ -1,14 +1,10 @@
 * PHASE LOADS OF THE COLUMN
 * Every switch gate that clkgen drives in column.spice, core and the comparator, with 10 fF of wire on each phase.
-.subckt phase_loads phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db vdd vss
+.subckt phase_loads phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db phir phirb vdd vss
 
 * PHI1
 XT1P vss phi1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 XT1N vss phi1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-XC1A vss phi1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XC1B vss phi1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XC1C vss phi1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XC1D vss phi1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XK1T vss phi1 vss vss sg13_lv_nmos w=2u l=0.13u
 XK1A vdd phi1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XK1B vdd phi1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -17,11 +13,20 @@ XK1D vdd phi1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xw1 phi1 vss cparasitic c=10f
 
 * PHI1B
-XC1BA vdd phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XC1BB vdd phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XC1BC vdd phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XC1BD vdd phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xw1b phi1b vss cparasitic c=10f
+
+* PHIR AND PHIRB
+* the CMFB refresh switches, on the core's phi1 pins
+XC1A vss phir vss vss sg13_lv_nmos w=0.5u l=0.13u
+XC1B vss phir vss vss sg13_lv_nmos w=0.5u l=0.13u
+XC1C vss phir vss vss sg13_lv_nmos w=0.5u l=0.13u
+XC1D vss phir vss vss sg13_lv_nmos w=0.5u l=0.13u
+xw1r phir vss cparasitic c=10f
+XC1BA vdd phirb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XC1BB vdd phirb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XC1BC vdd phirb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XC1BD vdd phirb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xw1rb phirb vss cparasitic c=10f
 
 * PHI1D AND PHI1DB
 XS1P vss phi1d vss vss sg13_lv_nmos w=6u l=0.13u ng=3

@@ -35,6 +35,8 @@ cpix pix 0 1.5p
 vrs rsraw 0 pwl(0 0 23n 0 23.1n {vdd})
 vp1 p1raw 0 pulse({vdd} 0 0.3n 100p 100p 6.4n 15n)
 vp1d p1draw 0 pulse({vdd} 0 0.3n 100p 100p 6.6n 15n)
+* the CMFB refresh phase starts once the input chopper has opened, as in the column
+vpr prraw 0 pulse({vdd} 0 3.7n 100p 100p 3.0n 15n)
 vp2 p2raw 0 pulse({vdd} 0 7.8n 100p 100p 6.4n 15n)
 vp2d p2draw 0 pulse({vdd} 0 7.8n 100p 100p 6.6n 15n)
 vq1 q1raw 0 pulse(0 {toggle*vdd} 48.5n 100p 100p 15.2n 30n)
@@ -43,6 +45,8 @@ xirs rst rsraw vdd vss sg13g2_inv_4
 xirsb rstb rst vdd vss sg13g2_inv_4
 xip1 phi1 p1raw vdd vss sg13g2_inv_4
 xip1b phi1b phi1 vdd vss sg13g2_inv_4
+xipr phir prraw vdd vss sg13g2_inv_4
+xiprb phirb phir vdd vss sg13g2_inv_4
 xip1d phi1d p1draw vdd vss sg13g2_inv_4
 xip1db phi1db phi1d vdd vss sg13g2_inv_4
 xip2 phi2 p2raw vdd vss sg13g2_inv_4
@@ -60,7 +64,7 @@ xiq2d chop2d chop2db vdd vss sg13g2_inv_4
 * INTEGRATOR
 xbias iref vbn vbnc vbp vbpc vdd vss bias
 iref vdd iref 10u
-xcore vgp vgn inp inn outp outn fbp fbn stp stn sbp sbn phi1 phi1b phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss core
+xcore vgp vgn inp inn outp outn fbp fbn stp stn sbp sbn phir phirb phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss core
 xchin vgp vgn inp inn chop1 chop2 vss column_chop_in
 xchout outp outn fbp fbn chop1d chop1db chop2d chop2db vdd vss column_chop_out
 xsmp stp stn sbp sbn vgp vgn pix vrin vrefp vrefn vcmi phi1 phi1d phi1db phi2 phi2d phi2db vdd vss sampler

@@ -38,6 +38,8 @@ cpixf pixf 0 1.5p
 vrs rsraw 0 pwl(0 0 0.5n 0 0.6n {vdd})
 vp1 p1raw 0 pwl(0 0 5.0n 0 5.1n {vdd})
 vp1d p1draw 0 pwl(0 0 5.2n 0 5.3n {vdd})
+* the CMFB refresh phase starts once the input chopper has opened, as in the column
+vpr prraw 0 pwl(0 {vdd} 2.2n {vdd} 2.3n 0 5.0n 0 5.1n {vdd})
 vp2 p2raw 0 pwl(0 {vdd} 5.5n {vdd} 5.6n 0)
 vp2d p2draw 0 pwl(0 {vdd} 5.7n {vdd} 5.8n 0)
 vq1 q1raw 0 pwl(0 0 2.0n 0 2.1n {vdd})
@@ -46,6 +48,8 @@ xirs rst rsraw vdd vss sg13g2_inv_4
 xirsb rstb rst vdd vss sg13g2_inv_4
 xip1 phi1 p1raw vdd vss sg13g2_inv_4
 xip1b phi1b phi1 vdd vss sg13g2_inv_4
+xipr phir prraw vdd vss sg13g2_inv_4
+xiprb phirb phir vdd vss sg13g2_inv_4
 xip1d phi1d p1draw vdd vss sg13g2_inv_4
 xip1db phi1db phi1d vdd vss sg13g2_inv_4
 xip2 phi2 p2raw vdd vss sg13g2_inv_4
@@ -67,8 +71,8 @@ xiq2d chop2d chop2db vdd vss sg13g2_inv_4
 vddw vddw 0 pwl(0 0 0.5n {vdd})
 vclkw clkw_s 0 pulse({vdd} 0 1n 100p 100p 7.4n 15n)
 xclkw clkw clkw_s vddw vss sg13g2_inv_1
-xcgw clkw vss w1 w1b w1d w1db w2 w2b w2d w2db wq1 wq2 wq1d wq1db wq2d wq2db vddw vss clkgen
-xldw w1 w1b w1d w1db w2 w2b w2d w2db wq1 wq2 wq1d wq1db wq2d wq2db vddw vss phase_loads
+xcgw clkw vss w1 w1b w1d w1db w2 w2b w2d w2db wq1 wq2 wq1d wq1db wq2d wq2db wr wrb vddw vss clkgen
+xldw w1 w1b w1d w1db w2 w2b w2d w2db wq1 wq2 wq1d wq1db wq2d wq2db wr wrb vddw vss phase_loads
 
 * PRESET
 * As the column's reset, with the Ci output plates held at vcmo +- state/2 rather than shorted. cmc is preset to the
@@ -88,7 +92,7 @@ XMCP cmc rstb scm vdd sg13_lv_pmos w=2u l=0.13u
 * RISING STEP, vin = +0.2 V AND d = 0
 xbiasr irefr vbnr vbncr vbpr vbpcr vdd vss bias
 irefr vdd irefr 10u
-xcorer vgpr vgnr inpr innr outpr outnr fbpr fbnr stpr stnr sbpr sbnr phi1 phi1b phi2 phi2b vcmo vbnr vbncr vbpr vbpcr vdd vss core
+xcorer vgpr vgnr inpr innr outpr outnr fbpr fbnr stpr stnr sbpr sbnr phir phirb phi2 phi2b vcmo vbnr vbncr vbpr vbpcr vdd vss core
 xchinr vgpr vgnr inpr innr chop1 chop2 vss column_chop_in
 xchoutr outpr outnr fbpr fbnr chop1d chop1db chop2d chop2db vdd vss column_chop_out
 xsmpr stpr stnr sbpr sbnr vgpr vgnr pixr vrin vrefn vrefp vcmi phi1 phi1d phi1db phi2 phi2d phi2db vdd vss sampler
@@ -99,7 +103,7 @@ xldnr fbnr vss cparasitic c=15f
 * FALLING STEP, vin = -0.2 V AND d = 1
 xbiasf ireff vbnf vbncf vbpf vbpcf vdd vss bias
 ireff vdd ireff 10u
-xcoref vgpf vgnf inpf innf outpf outnf fbpf fbnf stpf stnf sbpf sbnf phi1 phi1b phi2 phi2b vcmo vbnf vbncf vbpf vbpcf vdd vss core
+xcoref vgpf vgnf inpf innf outpf outnf fbpf fbnf stpf stnf sbpf sbnf phir phirb phi2 phi2b vcmo vbnf vbncf vbpf vbpcf vdd vss core
 xchinf vgpf vgnf inpf innf chop1 chop2 vss column_chop_in
 xchoutf outpf outnf fbpf fbnf chop1d chop1db chop2d chop2db vdd vss column_chop_out
 xsmpf stpf stnf sbpf sbnf vgpf vgnf pixf vrin vrefp vrefn vcmi phi1 phi1d phi1db phi2 phi2d phi2db vdd vss sampler

@@ -235,3 +235,14 @@ built yet, the entry names the part that will carry it, and signoff/pending list
      - The model adds cm_gain vin cm_pole^n to step n, fitted with the other terms from the fourth step on, and
        starts from the state that its first three steps carry onto the fitted ones.
      - agreement command; tests/test_model.py (the fit recovers a known cm_gain and cm_pole)
+   * - L12
+     - The CMFB refreshed its capacitors from the start of phi1. The refresh switches step rtp and rtn from the outputs
+       to vcmo, and the drawn core couples each output to its own top plate with 4 to 5 fF, so every cycle the outputs
+       were kicked by the state just before the input chopper opened, and the column lost 0.8% of its state a cycle
+       at tt and 1.2% at ff_hot.
+     - serious
+     - clkgen makes phir, which starts one delay cell after the chop flip-flop's clock, once the input chopper has
+       opened, and ends with phi1. The column drives the core's phi1 pins, which reach only the refresh switches,
+       with it, and the settle and referral benches do the same.
+     - clkgen bench (phir in the phi1 family of gap_12_ns, refresh_after_break_ns printed); agreement and snr
+       commands through the fitted leakage; doc/failures.md

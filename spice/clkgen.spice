@@ -1,4 +1,4 @@
-.subckt clkgen clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db vdd vss
+.subckt clkgen clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db phir phirb vdd vss
 
 * INPUT
 * clk reaches the phase 2 gate two delay cells late, so phi2 holds on past the
@@ -68,4 +68,13 @@ Xc2a c2a c2set vdd vss sg13g2_inv_1
 Xchop2 chop2 c2a vdd vss sg13g2_inv_2
 Xchop2db chop2db chop2 vdd vss sg13g2_inv_2
 Xchop2d chop2d chop2db vdd vss sg13g2_inv_2
+* CMFB REFRESH PHASE
+* phir runs from one delay cell after the chop flip-flop's clock, once the input chopper has opened, to the end of
+* phi1. Refreshed from the start of phi1, the CMFB's top plates stepped from the outputs to vcmo and kicked each output
+* by the state through 4 to 5 fF of wiring just before the input chopper opened, and the column lost 0.8% of its
+* state a cycle (about 0.3% with the refresh late).
+Xlate late cd3 vdd vss sg13g2_dlygate4sd3_1
+Xphirn phirn t1 late vdd vss sg13g2_nand2_1
+Xphir phir phirn vdd vss sg13g2_inv_1
+Xphirb phirb phir vdd vss sg13g2_inv_1
 .ends

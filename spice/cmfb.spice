@@ -5,6 +5,7 @@ XCCP outp cmc cap_cmim w=3u l=3u
 XCCN outn cmc cap_cmim w=3u l=3u
 
 * REFRESH CAPACITORS
+* In the column the phi1 pins take phir, which starts once the input chopper has opened.
 * Cr is refreshed in phi1 and joins the outputs in phi2. Joined in phi1, its pull on the outputs disturbed the
 * islands in proportion to the state just before the chop swap, which froze part of it (a loss of 3% of the state a
 * cycle on the drawn core). In phi2 the integrating step absorbs it.

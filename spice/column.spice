@@ -41,9 +41,10 @@ XC2P b crossedb c vdd sg13_lv_pmos w=18u l=0.13u ng=3
 .subckt column vpix vrin vcallo vcalhi vrefp vrefn vcmi vcmo iref clk rst cal calsel d db vdd vss
 
 * CELLS
-xclk clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db vdd vss clkgen
+* The core's phi1 pins drive only the CMFB refresh switches, and they take the late refresh phase phir.
+xclk clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db phir phirb vdd vss clkgen
 xbias iref vbn vbnc vbp vbpc vdd vss bias
-xcore vgp vgn inp inn outp outn fbp fbn stp stn sbp sbn phi1 phi1b phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss core
+xcore vgp vgn inp inn outp outn fbp fbn stp stn sbp sbn phir phirb phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss core
 xcmp fbp fbn phi1 d db vdd vss comparator
 
 * CHOPPERS

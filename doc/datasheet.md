@@ -127,7 +127,8 @@ CMOS Image Sensors". It departs from it as follows.
   outputs in phi2, so that nothing pulls the outputs just before a swap. The input chopper opens before the output
   chopper, so the OTA inputs leave their islands before the output switches kick the loop. clkgen therefore has
   delayed copies of the chop phases (chop1d, chop1db, chop2d, chop2db) for the output chopper in place of the
-  plain complements.
+  plain complements, and a late refresh phase (phir, phirb) that starts the CMFB's refresh only once the input
+  chopper has opened. The column drives the core's phi1 pins, which reach only the refresh switches, with phir.
 
 ## Limits and open items
 
@@ -136,12 +137,10 @@ CMOS Image Sensors". It departs from it as follows.
   on the folding nodes. The function rows hold, but the row needs a floor plan with each booster beside the
   cascodes it drives.
 - The output common mode at the first decision is 26.6 mV off at ff_hot against 20 mV.
-- The drawn core loses 0.8 to 2.5% of the integrator state a cycle through the chop swaps, because its booster
-  loops leave about 0.6% of the state on the OTA inputs when the input chopper opens. At ss_cold and -20 C the
-  swap also starts late (3.9 ns after the clk rise) and the OTA is still recovering from it when phi2 begins. The
-  model therefore reads 62 dB SNR there against 68 dB, the agreement row is missed at ss_cold, and the loss gives
-  the loop a dead band at the high calibration level at ff_hot. The same floor plan that the settling row needs is
-  the next step.
+- At ss, 1.08 V and -20 C the chop swap starts about 4 ns after the clk rise and the OTA is still recovering from it
+  in phi2, so steps from large states are not held by the model's per-cycle terms. The model reads 63.3 dB SNR there
+  against 68 dB, and the peak-state and calibration-slope rows miss at that point only. Elsewhere the column leaks
+  about 0.3 to 0.4% of its state a cycle and the model reads 78.8 dB or more.
 - The fpn command takes its leakage from the OTA's DC gain rather than the column fit, to stay within seconds a
   sample, so its columns leak less than the fitted column.
 - signoff/pending holds each open row with its best figure and its attempts.

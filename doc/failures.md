@@ -219,12 +219,29 @@ the drawn core extracted.
   the value that leaves the least residue (0.67 at tt) and uses the steps from the fourth on, and the start state is
   the one from which the model's first three steps land on the state after them. On the tt runs above the fit then
   leaves 20 uV rms a step instead of 88 uV, and the model with the agreement run's bits stays within 0.54 mV of it.
-- **SNR at ss_cold and -20 C after the chopper order.** With the input chopper opening first, the model reads 62.0 dB
-  at ss_cold and -20 C (snr command, working tree), where the earlier column's model read 74.6 dB. The output
-  switches' kick had cancelled part of a loss that the drawn core shows with either order: its booster loops leave
-  about 0.6% of the state on the OTA inputs when the input chopper opens (0.03% on the schematic core), and the
-  fitted leakage is 0.992 at tt, 0.988 at ff_hot and 0.975 at ss_cold and -20 C. There the swap starts 3.9 ns after
-  the clk rise and the OTA is still recovering from it in phi2, and steps from states beyond 0.12 V miss the
-  per-cycle fit by up to 6.6 mV (2.9 mV rms over the fit, 0.30 mV without them). Unchopped, the same column at that
-  point leaks 0.981 a cycle with the same 2.9 mV residue. A fourth delay cell before the chop flip-flop gave 0.974
-  and was not kept. The row stays in signoff/pending until the booster floor plan is drawn.
+- **The CMFB refresh kicked the outputs before the swap.** With the input chopper opening first, the drawn core still
+  lost 0.8% of its state a cycle at tt (fitted leakage 0.992, 0.988 at ff_hot), and the model's SNR fell to 62.0 dB
+  at ss_cold and -20 C, where the earlier column's model had read 74.6 dB. The OTA inputs carried about 1% of the state
+  when the input chopper opened, against 0.3% on the schematic core. Two-conversion runs of model/column_run.sp at tt,
+  run directly with ngspice on copies of the extracted netlist, found the cause: without any of the core's wiring
+  capacitors the leakage was 0.998, without the wiring of outp, outn and the CMFB nets 0.998, without only the two
+  capacitors between each output and its own refresh top plate (4.7 fF outn to rtn, 4.0 fF outp to rtp) 0.997, while
+  booster capacitors of 5.6u or 4u, Cr of 2u or 3u and the other wiring groups left it at 0.991 to 0.993. At the start
+  of phi1 the refresh switches step rtp and rtn from the outputs to vcmo, which kicks the outputs by the state through
+  those capacitors just before the swap. Keeping the two tracks a line apart in layout/core.py changed neither capacitor
+  by more than 0.3 fF, so they do not come from the Metal3 channel, and that cut was not kept. clkgen now makes phir, which starts
+  one delay cell after the chop flip-flop's clock (0.16 to 0.18 ns after the input chopper opens), and the column
+  drives the core's phi1 pins with it. The leakage is 0.996 at ff_hot and at ss_cold and 27 C, and the model's SNR is
+  78.8 dB or more there (snr command, working tree).
+- **SNR at ss, 1.08 V and -20 C.** Even with the late refresh the model reads 63.3 dB there (snr command, working
+  tree). The swap starts 3.96 ns after the clk rise, after the comparator's decision, and the OTA is still recovering
+  from it in phi2. Steps that start from states beyond 0.12 V miss the per-cycle fit by up to 6.6 mV (3.1 mV rms over
+  the fit, 0.30 mV without them), and the fitted leakage is 0.975. Unchopped, the same column at that point leaks
+  0.981 with the same residue. A fourth delay cell before the chop flip-flop gave 0.974 and was not kept. The row
+  stays in signoff/pending.
+- **Start state after rst follows the reset-time bit.** With the late refresh phase the agreement run at tt read
+  33.7 mV, a constant start difference (agreement command, working tree). After rst falls in phi2 the state moves by
+  about -20 mV when the comparator held d = 1 through the reset and about +20 mV when it held d = 0 (-21.5 mV at
+  -0.08 V and -3.2 mV at +0.17 V with d = 1, +24.5 mV at +0.12 V with d = 0, tt), and that bit is a decision on a
+  zero state. In the earlier runs the three conversions happened to hold the same bit, which is why the model's
+  start-state line met them. The row stays in signoff/pending.
