@@ -55,37 +55,35 @@ calibration frame with cal asserted, because a conversion does not fit in the ro
 
 ## Performance
 
-The figures below come from `signoff sim` runs of each bench at every corner in the working tree of the commit that
-added the model (column with the CMFB sharing Cr in phi2, core simulated from its drawn and extracted layout, other
-blocks schematic), except where a row names another run. The README's table is generated from the whole sign-off
-run of CI and is the reference where the two differ.
+The figures below come from the clean-clone CI run of commit fe1bce2 (core simulated from its drawn and extracted
+layout, other blocks schematic), which also made the README's results table.
 
 Decoded input of one 128-cycle conversion through the decimator RTL, before trim (function bench, extracted core):
 
 | vin (mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -150 | -151.47 | -149.82 | -151.66 |
-| 10 | 8.52 | 7.94 | 8.05 |
-| 170 | 170.12 | 168.50 | 169.26 |
+| -150 | -150.24 | -149.01 | -150.19 |
+| 10 | 8.74 | 8.09 | 8.07 |
+| 170 | 168.05 | 167.51 | 166.74 |
 
-The worst error is 0.51% of full scale (ss_cold, 10 mV), and four mismatch samples at tt and 170 mV read 0.05 to
-0.26%. The offset of about -1.5 mV is common to the pixel and calibration paths, which the two-point trim removes.
+The worst error is 0.82% of full scale (ff_hot, 170 mV), and four mismatch samples at tt and 170 mV read 0.29 to
+0.72%. The offset of about -1.5 mV is common to the pixel and calibration paths, which the two-point trim removes.
 
 | figure | value | condition | source |
 |---|---|---|---|
-| OTA DC gain over +-0.3 V differential output | 68.6 dB or more | worst at ss_cold, 85 C | extracted (CI run in the README) |
+| OTA DC gain over +-0.3 V differential output | 68.6 dB or more | worst at ss_cold, 85 C | extracted |
 | phase margin, integrating and holding loops | 60.5 degrees or more | worst at ss_cold, -20 C | extracted |
-| CMFB loop phase margin | 77.9 degrees or more | | extracted |
-| booster loop phase margins | 68.4 degrees or more | | extracted |
-| integrator settling, largest step after a swap | 0.45 to 3.61% at the window close | row missed, see below | extracted |
+| CMFB loop phase margin | 77.9 degrees or more | | schematic |
+| booster loop phase margins | 68.4 degrees or more | | schematic |
+| integrator settling, largest step after a swap | 0.47 to 3.75% at the window close | row missed, see below | extracted |
 | input-referred noise of one conversion at OSR 1000 | 41.2 to 46.7 uV rms | 85 C, estimate from .noise and sampled kTC | extracted |
-| column power at tt | 326 uW | decimator aside | extracted |
-| first conversion after power-up | 0.61% of full scale or less | 64 cycles | extracted |
-| output common mode at the first decision | 8.3 to 26.6 mV | row missed at ff_hot | extracted |
-| SNR at OSR 1000, 64 inputs | 71.6 dB or more (72.0 dB at tt, 27 C) | every corner and temperature | model |
+| column power at tt | 333 uW | decimator aside | extracted |
+| first conversion after power-up | 0.68% of full scale or less | 64 cycles | extracted |
+| output common mode at the first decision | 9.0 to 27.6 mV | row missed at ff_hot | extracted |
+| SNR at OSR 1000, 64 inputs | 78.8 to 80.9 dB; 63.3 dB at ss_cold and -20 C | every corner and temperature | model |
 | FPN after two-point trim, 30 columns | 0.0036, 0.0016, 0.0007% rms at -0.16, 0.01, 0.16 V | tt | model |
 | FPN before trim, mid-scale | 0.0043% rms | tt | model |
-| agreement of the model with a forced bitstream | 39 to 246 mV | row missed, see below | model against extracted |
+| agreement of the model with a forced bitstream | 2.49 mV at ff_hot, 33.7 mV at tt, 271 mV at ss_cold | row missed, see below | model against extracted |
 | decimator in the stock OpenROAD flow | setup slack 2.53 and 4.55 ns, hold 0.36 and 0.12 ns, no route or antenna violation | slow and fast corners, 15 ns with 5% derate | flow |
 
 The noise estimate is dominated by the charge that each swap moves with the OTA input capacitance (1200 to
@@ -132,11 +130,14 @@ CMOS Image Sensors". It departs from it as follows.
 
 ## Limits and open items
 
-- The settling row is missed on the drawn core (0.45 to 3.61% against 0.2%). With the CMFB sharing Cr in phi2 the
+- The settling row is missed on the drawn core (0.47 to 3.75% against 0.2%). With the CMFB sharing Cr in phi2 the
   window also settles Cr's pull on the outputs, and the boosters ring at about 140 MHz with the drawn core's wiring
   on the folding nodes. The function rows hold, but the row needs a floor plan with each booster beside the
   cascodes it drives.
-- The output common mode at the first decision is 26.6 mV off at ff_hot against 20 mV.
+- The output common mode at the first decision is 27.6 mV off at ff_hot against 20 mV.
+- The model's agreement row is missed at tt and ss_cold. The start state after rst moves by about +-20 mV with the
+  bit that the comparator holds through the reset, a decision on a zero state, which the fit's two conversions cannot
+  separate from the input. A DAC held at one level through rst is the next step.
 - At ss, 1.08 V and -20 C the chop swap starts about 4 ns after the clk rise and the OTA is still recovering from it
   in phi2, so steps from large states are not held by the model's per-cycle terms. The model reads 63.3 dB SNR there
   against 68 dB, and the peak-state and calibration-slope rows miss at that point only. Elsewhere the column leaks
