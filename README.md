@@ -200,7 +200,9 @@ with a 2 mV source patched into a copy of the project.
 
 That .ci/run took 36.6 minutes on 8 cores and 256 CPU-minutes (254.4 user, 1.9 system), of which the sign-off of
 signoff/dercol.toml took about 36 minutes and that of signoff/core.toml about 15 seconds. The run of commit
-7734095, before the late refresh phase, took 32.5 minutes and 224 CPU-minutes, and the increase was not broken down. The column transients still take most of it: nine function runs, four mismatch samples
+7734095, before the late refresh phase, took 32.5 minutes and 224 CPU-minutes, and the increase was not broken down.
+A run of commit 0fdb90b on a clone with nothing beside it (no ../shared) was also green, with the same verdicts and
+the lock check not applicable, in 36.4 minutes and 255 CPU-minutes. The column transients still take most of it: nine function runs, four mismatch samples
 and three startup runs at about 9.5 CPU-minutes each for a 128-cycle run, three agreement runs of about 10
 CPU-minutes (a 128-cycle conversion and the model's parameter runs), and nine snr runs of about 4 CPU-minutes (a
 two-conversion column run for the fit, the settle, comparator and noise decks, and 64 model conversions at OSR
