@@ -59,7 +59,7 @@ Xfc2 fc2 chop2d vdd vss sg13g2_dlygate4sd2_1
 * input chopper opens first and the OTA inputs keep only the settled error when they leave their islands. Opened
 * together with the output chopper's PMOS one stage ahead, the inputs carried the switches' kick on fbp and fbn,
 * which is in proportion to the state, to the other island: the column gained 1.2% of its state a cycle (2.6% on
-* the schematic core, 0.1% loss with ideal output switches).
+* the schematic core, and a 0.06% loss with ideal output switches).
 Xc1a c1a c1set vdd vss sg13g2_inv_1
 Xchop1 chop1 c1a vdd vss sg13g2_inv_2
 Xchop1db chop1db chop1 vdd vss sg13g2_inv_2   $ two 18u PMOS gates
@@ -68,6 +68,7 @@ Xc2a c2a c2set vdd vss sg13g2_inv_1
 Xchop2 chop2 c2a vdd vss sg13g2_inv_2
 Xchop2db chop2db chop2 vdd vss sg13g2_inv_2
 Xchop2d chop2d chop2db vdd vss sg13g2_inv_2
+
 * CMFB REFRESH PHASE
 * phir runs from one delay cell after the chop flip-flop's clock, once the input chopper has opened, to the end of
 * phi1. Refreshed from the start of phi1, the CMFB's top plates stepped from the outputs to vcmo and kicked each output
