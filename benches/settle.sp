@@ -38,8 +38,9 @@ cpixf pixf 0 1.5p
 vrs rsraw 0 pwl(0 0 0.5n 0 0.6n {vdd})
 vp1 p1raw 0 pwl(0 0 5.0n 0 5.1n {vdd})
 vp1d p1draw 0 pwl(0 0 5.2n 0 5.3n {vdd})
-* the CMFB refresh phase starts once the input chopper has opened, as in the column
-vpr prraw 0 pwl(0 {vdd} 2.2n {vdd} 2.3n 0 5.0n 0 5.1n {vdd})
+* the CMFB refresh phase runs under rst too, so that Cr is never left floating, and again once the input chopper has opened,
+* as in the column
+vpr prraw 0 pwl(0 0 1.0n 0 1.1n {vdd} 2.2n {vdd} 2.3n 0 5.0n 0 5.1n {vdd})
 vp2 p2raw 0 pwl(0 {vdd} 5.5n {vdd} 5.6n 0)
 vp2d p2draw 0 pwl(0 {vdd} 5.7n {vdd} 5.8n 0)
 vq1 q1raw 0 pwl(0 0 2.0n 0 2.1n {vdd})
@@ -111,7 +112,17 @@ xpref vgpf vgnf fbpf fbnf outpf outnf xcoref.cmc vcmi vcmo vbnf rst rstb vdd vss
 xldpf fbpf vss cparasitic c=15f
 xldnf fbnf vss cparasitic c=15f
 
+* OPERATING POINT
+* Guesses at the preset state of state = 0.07 V, as plain numbers. Without them the operating point at tt and ff_hot
+* fell back to a transient one.
 .nodeset v(outpr)=0.6 v(outnr)=0.6 v(outpf)=0.6 v(outnf)=0.6
+.nodeset v(fbpr)=0.635 v(fbnr)=0.565 v(fbpf)=0.565 v(fbnf)=0.635
+.nodeset v(vgpr)=0.25 v(vgnr)=0.25 v(vgpf)=0.25 v(vgnf)=0.25 v(inpr)=0.25 v(innr)=0.25 v(inpf)=0.25 v(innf)=0.25
+.nodeset v(vbnr)=0.39 v(vbncr)=0.6 v(vbpr)=0.75 v(vbpcr)=0.57 v(vbnf)=0.39 v(vbncf)=0.6 v(vbpf)=0.75 v(vbpcf)=0.57
+.nodeset v(xcorer.nfp)=0.22 v(xcorer.nfn)=0.22 v(xcorer.pfp)=1.03 v(xcorer.pfn)=1.03
+.nodeset v(xcorer.ncgp)=0.6 v(xcorer.ncgn)=0.6 v(xcorer.pcgp)=0.56 v(xcorer.pcgn)=0.56 v(xcorer.cmc)=0.39
+.nodeset v(xcoref.nfp)=0.22 v(xcoref.nfn)=0.22 v(xcoref.pfp)=1.03 v(xcoref.pfn)=1.03
+.nodeset v(xcoref.ncgp)=0.6 v(xcoref.ncgn)=0.6 v(xcoref.pcgp)=0.56 v(xcoref.pcgn)=0.56 v(xcoref.cmc)=0.39
 
 .control
 save vdd w2 fbpr fbnr fbpf fbnf outpr outnr outpf outnf xcorer.ncgp xcorer.ncgn xcoref.ncgp xcoref.ncgn

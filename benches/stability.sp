@@ -51,12 +51,25 @@ xcin1 vgn fbn cap_cmim w=4u l=4u
 xcin2 vgn fbn cap_cmim w=4u l=4u
 xcin3 vgn fbn cap_cmim w=4u l=4u
 xcin4 vgn fbn cap_cmim w=4u l=4u
-xwgp vgp vss cparasitic c=3f
-xwgn vgn vss cparasitic c=3f
-xwop outp vss cparasitic c=5f
-xwon outn vss cparasitic c=5f
-xwbp sbp vss cparasitic c=5f
-xwbn sbn vss cparasitic c=5f
+* WIRING OF THE DRAWN CORE
+* The booster and CMFB loops are broken outside the drawn core, so its extracted wiring is put back here.
+xwgp vgp vss cparasitic c=14f
+xwgn vgn vss cparasitic c=14f
+xwip inp vss cparasitic c=7f
+xwin inn vss cparasitic c=7f
+xwop outp vss cparasitic c=29f
+xwon outn vss cparasitic c=29f
+xwfp fbp vss cparasitic c=15f
+xwfn fbn vss cparasitic c=15f
+xwnp nfp vss cparasitic c=27f
+xwnn nfn vss cparasitic c=27f
+xwpp pfp vss cparasitic c=27f
+xwpn pfn vss cparasitic c=27f
+xwcp ncgp vss cparasitic c=21f
+xwcn ncgn vss cparasitic c=21f
+xwqp pcgp vss cparasitic c=20f
+xwqn pcgn vss cparasitic c=20f
+xwcm cmo vss cparasitic c=32f
 .ends opencore
 
 * DC SERVOS
@@ -187,6 +200,42 @@ vbkn8 bpcgn8 pcgn8 dc 0 ac 1
 ibkp8 0 pcgp8 dc 0 ac 0
 ibkn8 0 pcgn8 dc 0 ac 0
 
+* SENSED NODES
+* The cascode gates are held at AC ground, at the level that their booster gives them at DC, and a differential
+* current is driven into the folding nodes (9) and the PMOS cascode sources (10) in an AC run of their own, since
+* the instances share the references. Each node's pole is where its impedance lags by 45 degrees.
+xbias9 iref9 vbn9 vbnc9 vbp9 vbpc9 vdd vss bias
+iref9 vdd iref9 10u
+xopen9 vgp9 vgn9 inp9 inn9 outp9 outn9 fbp9 fbn9 cm9 cm9 ncgp9 ncgn9 bncgp9 bncgn9 pcgp9 pcgn9 pcgp9 pcgn9 stp9 stn9 sbp9 sbn9 lo hi hi lo vcmo vbn9 vbnc9 vbp9 vbpc9 vdd vss opencore
+xsmp9 stp9 stn9 sbp9 sbn9 vgp9 vgn9 vrin vrin vrefp vrefn vcmi lo lo hi hi hi lo vdd vss sampler
+xsrv9 vgp9 vgn9 outp9 outn9 cm9 vcmi vcmo vbn9 servo
+xchin9 vgp9 vgn9 inp9 inn9 hi lo vss column_chop_in
+xchout9 outp9 outn9 fbp9 fbn9 hi lo lo hi vdd vss column_chop_out
+xldp9 fbp9 vss cparasitic c=15f
+xldn9 fbn9 vss cparasitic c=15f
+lhp9 bncgp9 ncgp9 1T
+lhn9 bncgn9 ncgn9 1T
+chp9 ncgp9 0 1
+chn9 ncgn9 0 1
+ifp9 0 xopen9.nfp dc 0 ac 0
+ifn9 0 xopen9.nfn dc 0 ac 0
+
+xbias10 iref10 vbn10 vbnc10 vbp10 vbpc10 vdd vss bias
+iref10 vdd iref10 10u
+xopen10 vgp10 vgn10 inp10 inn10 outp10 outn10 fbp10 fbn10 cm10 cm10 ncgp10 ncgn10 ncgp10 ncgn10 pcgp10 pcgn10 bpcgp10 bpcgn10 stp10 stn10 sbp10 sbn10 lo hi hi lo vcmo vbn10 vbnc10 vbp10 vbpc10 vdd vss opencore
+xsmp10 stp10 stn10 sbp10 sbn10 vgp10 vgn10 vrin vrin vrefp vrefn vcmi lo lo hi hi hi lo vdd vss sampler
+xsrv10 vgp10 vgn10 outp10 outn10 cm10 vcmi vcmo vbn10 servo
+xchin10 vgp10 vgn10 inp10 inn10 hi lo vss column_chop_in
+xchout10 outp10 outn10 fbp10 fbn10 hi lo lo hi vdd vss column_chop_out
+xldp10 fbp10 vss cparasitic c=15f
+xldn10 fbn10 vss cparasitic c=15f
+lhp10 bpcgp10 pcgp10 1T
+lhn10 bpcgn10 pcgn10 1T
+chp10 pcgp10 0 1
+chn10 pcgn10 0 1
+ifp10 0 xopen10.pfp dc 0 ac 0
+ifn10 0 xopen10.pfn dc 0 ac 0
+
 * START POINT
 * Guesses near the working point help the operating point of eight loops at once.
 .nodeset v(outp2)=0.6 v(outn2)=0.6 v(xcore2.nfp)=0.24 v(xcore2.nfn)=0.24 v(xcore2.pfp)=1.05 v(xcore2.pfn)=1.05 v(xcore2.ncgp)=0.64 v(xcore2.ncgn)=0.64 v(xcore2.pcgp)=0.57 v(xcore2.pcgn)=0.57
@@ -196,6 +245,8 @@ ibkn8 0 pcgn8 dc 0 ac 0
 .nodeset v(outp5)=0.6 v(outn5)=0.6 v(xopen5.nfp)=0.24 v(xopen5.nfn)=0.24 v(xopen5.pfp)=1.05 v(xopen5.pfn)=1.05 v(ncgp5)=0.64 v(ncgn5)=0.64 v(pcgp5)=0.57 v(pcgn5)=0.57
 .nodeset v(outp6)=0.6 v(outn6)=0.6 v(xopen6.nfp)=0.24 v(xopen6.nfn)=0.24 v(xopen6.pfp)=1.05 v(xopen6.pfn)=1.05 v(ncgp6)=0.64 v(ncgn6)=0.64 v(pcgp6)=0.57 v(pcgn6)=0.57
 .nodeset v(outp7)=0.6 v(outn7)=0.6 v(xopen7.nfp)=0.24 v(xopen7.nfn)=0.24 v(xopen7.pfp)=1.05 v(xopen7.pfn)=1.05 v(ncgp7)=0.64 v(ncgn7)=0.64 v(pcgp7)=0.57 v(pcgn7)=0.57
+.nodeset v(outp9)=0.6 v(outn9)=0.6 v(xopen9.nfp)=0.24 v(xopen9.nfn)=0.24 v(xopen9.pfp)=1.05 v(xopen9.pfn)=1.05 v(ncgp9)=0.64 v(ncgn9)=0.64 v(pcgp9)=0.57 v(pcgn9)=0.57
+.nodeset v(outp10)=0.6 v(outn10)=0.6 v(xopen10.nfp)=0.24 v(xopen10.nfn)=0.24 v(xopen10.pfp)=1.05 v(xopen10.pfn)=1.05 v(ncgp10)=0.64 v(ncgn10)=0.64 v(pcgp10)=0.57 v(pcgn10)=0.57
 .nodeset v(outp8)=0.6 v(outn8)=0.6 v(xopen8.nfp)=0.24 v(xopen8.nfn)=0.24 v(xopen8.pfp)=1.05 v(xopen8.pfn)=1.05 v(ncgp8)=0.64 v(ncgn8)=0.64 v(pcgp8)=0.57 v(pcgn8)=0.57
 
 .control
@@ -242,6 +293,25 @@ alter @ibkp8[acmag] = 1
 alter @ibkn8[acmag] = 1
 ac dec 20 1k 20G
 
+set iplot = $curplot
+
+* SENSED NODE IMPEDANCES
+foreach source vbkp2 vbkn2 vbkp1 vbkn1 vbk3 vbk4 vbkp5 vbkn5 vbkp6 vbkn6 vbkp7 vbkn7 vbkp8 vbkn8
+  alter @$source[acmag] = 0
+end
+foreach source ibkp2 ibkn2 ibkp1 ibkn1 ibk3 ibk4 ibkp5 ibkn5 ibkp6 ibkn6 ibkp7 ibkn7 ibkp8 ibkn8
+  alter @$source[acmag] = 0
+end
+alter @ifp9[acmag] = 1
+alter @ifn9[acmag] = -1
+alter @ifp10[acmag] = 1
+alter @ifn10[acmag] = -1
+ac dec 20 1k 20G
+let node_n = cph(v(xopen9.nfp))*180/pi
+let node_p = cph(v(xopen10.pfp))*180/pi
+set nplot = $curplot
+setplot $iplot
+
 * LOOP GAINS
 * Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), with Ti the current into the driving side over the current into the loaded side.
 let ti2 = -i(vbkp2)/(1+i(vbkp2))
@@ -272,6 +342,48 @@ foreach k 2 1 3 4 5 6 7 8
   if pm$k > -999
     let pm$k = pm$k - 360*floor((pm$k + 180)/360)
   end
+end
+* BOOSTER WINDOW
+* Each booster must cross over above the integrating loop and below half the pole of the node that it senses.
+let cross_main = -1
+let cross_n = -1
+let cross_p = -1
+let pole_n = -1
+let pole_p = -1
+let lag_n = {$nplot}.node_n
+let lag_p = {$nplot}.node_p
+meas ac cross_main when m2=1 fall=1 > /dev/null
+meas ac cross_n when m5=1 fall=1 > /dev/null
+meas ac cross_p when m7=1 fall=1 > /dev/null
+meas ac pole_n when lag_n=-45 fall=1 > /dev/null
+meas ac pole_p when lag_p=-45 fall=1 > /dev/null
+if cross_main > 0
+  let main_mhz = cross_main/1e6
+  echo "main_crossover_mhz = $&main_mhz"
+end
+if cross_n > 0 and cross_main > 0
+  let ratio = cross_n/cross_main
+  let mhz = cross_n/1e6
+  echo "boost_n_crossover_mhz = $&mhz"
+  echo "boost_n_over_loop = $&ratio"
+end
+if cross_n > 0 and pole_n > 0
+  let ratio = cross_n/pole_n
+  let mhz = pole_n/1e6
+  echo "fold_pole_mhz = $&mhz"
+  echo "boost_n_over_pole = $&ratio"
+end
+if cross_p > 0 and cross_main > 0
+  let ratio = cross_p/cross_main
+  let mhz = cross_p/1e6
+  echo "boost_p_crossover_mhz = $&mhz"
+  echo "boost_p_over_loop = $&ratio"
+end
+if cross_p > 0 and pole_p > 0
+  let ratio = cross_p/pole_p
+  let mhz = pole_p/1e6
+  echo "source_pole_mhz = $&mhz"
+  echo "boost_p_over_pole = $&ratio"
 end
 let dc2 = mag(t2[0])
 let dc5 = mag(t5[0])

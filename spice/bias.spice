@@ -7,9 +7,7 @@ XN0 iref iref vss vss sg13_lv_nmos w=3u l=1u   ; 10 uA
 
 * PMOS CASCODE BIAS
 * XN2 and XN4 have no cascode and see more Vds than XN0, so they are sized by simulation rather than by ratio.
-* At 1.3u they carry 4.5 uA at tt and 3.8 to 4.2 uA at ss_cold (schematic operating point). Less current
-* at ss_cold and 85 C leaves the settling row short.
-XN4 vbpc iref vss vss sg13_lv_nmos w=1.3u l=1u
+XN4 vbpc iref vss vss sg13_lv_nmos w=1.3u l=1u   ; keeps the ss_cold currents up
 XP4A vbpc vbpc x4 vdd sg13_lv_pmos w=4u l=0.25u
 XP4B x4 vbpc vdd vdd sg13_lv_pmos w=0.8u l=0.5u   ; triode, sets the source Vds near 0.17 V
 

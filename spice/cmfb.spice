@@ -5,13 +5,9 @@ XCCP outp cmc cap_cmim w=3u l=3u
 XCCN outn cmc cap_cmim w=3u l=3u
 
 * REFRESH CAPACITORS
-* In the column the phi1 pins take phir, which starts once the input chopper has opened.
-* Cr is refreshed in phi1 and joins the outputs in phi2. Joined in phi1, its pull on the outputs disturbed the
-* islands in proportion to the state just before the chop swap, which froze part of it (a loss of 3% of the state a
-* cycle on the drawn core). In phi2 the integrating step absorbs it.
-* On the drawn core cmc carries about 33 fF of wiring, and with 2u units the output common mode sat 65 mV off at
-* ff_hot after power-up. 4u units bring it to 32 mV.
-XCRP rtp rbp cap_cmim w=4u l=4u
+* The phi1 pins take phir in the column. Cr joins the outputs in phi2, where the integrating step absorbs its pull,
+* rather than in phi1, where the chop swap would freeze that pull on the islands.
+XCRP rtp rbp cap_cmim w=4u l=4u   ; outweighs the wiring on cmc
 XCRN rtn rbn cap_cmim w=4u l=4u
 
 * PHI1 REFRESH SWITCHES

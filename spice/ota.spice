@@ -3,15 +3,12 @@
 * TAIL AND INPUT PAIR
 XMT tail vbp vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10   ; 5 units, 50 uA
 * Wells tied to the tail to drop the body effect, which the ss_cold headroom at 0.35 V input needs.
-XM1 nfp inp tail tail sg13_lv_pmos w=20u l=0.25u ng=5   ; gm/Id 16, 0.4 mS, 25% over the unchopped OTA for the chopper's load
+XM1 nfp inp tail tail sg13_lv_pmos w=20u l=0.25u ng=5   ; gm/Id near 16
 XM2 nfn inn tail tail sg13_lv_pmos w=20u l=0.25u ng=5
 
 * NMOS SINKS
 * Each sink is 37.5 uA on vbn plus 25 uA on the CMFB control, 1.25 times the tail.
-* 9.45u rather than the 11.25u of the mirror ratio centres cmc on vbn, within -11 to +9 mV over the corners and
-* temperatures (DC equilibrium of the CMFB, schematic). At 10.2u the sinks ran strong and held the output common
-* mode 3 to 19 mV low at 27 C, against the 20 mV startup row.
-XMS1 nfp vbn vss vss sg13_lv_nmos w=9.45u l=1u ng=3
+XMS1 nfp vbn vss vss sg13_lv_nmos w=9.45u l=1u ng=3   ; under the mirror ratio, so cmc centres on vbn
 XMS2 nfn vbn vss vss sg13_lv_nmos w=9.45u l=1u ng=3
 XMC1 nfp cmc vss vss sg13_lv_nmos w=7.5u l=1u ng=2
 XMC2 nfn cmc vss vss sg13_lv_nmos w=7.5u l=1u ng=2

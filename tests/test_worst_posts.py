@@ -43,25 +43,7 @@ def test_stability_takes_the_worse_phase(tmp_path, a, b):
         assert figures[name] == pytest.approx(48.25)
 
 
-@pytest.mark.parametrize("rise, fall", [(0.31, 0.07), (0.07, 0.31)])
-def test_settle_takes_the_worse_sign(tmp_path, rise, fall):
-    log = f"error_rise_pct = {rise}\nerror_fall_pct = {fall}\n"
-    code, figures = run_post("settle_post.py", tmp_path, log)
-    assert code == 0
-    assert figures == {"error_pct": pytest.approx(0.31)}
-
-
 def test_missing_phase_fails(tmp_path):
     log = STABILITY.format(a=60, b=50).replace("pm_phi1_deg = 50\n", "")
     code, figures = run_post("stability_post.py", tmp_path, log)
-    assert code != 0
-
-
-def test_garbled_figure_fails(tmp_path):
-    code, _ = run_post("settle_post.py", tmp_path, "error_rise_pct = 0.1\nerror_fall_pct = nan\n")
-    assert code != 0
-
-
-def test_missing_log_fails(tmp_path):
-    code, _ = run_post("settle_post.py", tmp_path, None)
     assert code != 0

@@ -71,6 +71,9 @@ of the named bench.
 - **Settle bench diverged.** The first settle bench held the floating inputs and cmc with 1 TH inductor servos, and
   its nodes jumped to -125 V at the first time step. It now clears the integrator as the column does (inputs to
   vcmi, outputs shorted) and presets cmc during that reset.
+- **Settle bench operating point.** At tt and ff_hot, -20 and 27 C, the settle bench's operating point failed in gmin
+  and source stepping and fell back to a transient one, because Cr floated while neither CMFB phase was on. The
+  refresh phase now also runs under rst, and guesses at the preset state are given.
 - **Settle window taken from the plan.** The settle bench first read the error at a fixed 7.0 ns window, while the
   column's clkgen gives 6.63 ns at ss_cold. The bench now measures the window on its own clkgen with the column's
   phase loads. Its clkgen is powered by a 0.5 ns supply ramp, because its latch again stopped the operating point at
@@ -245,3 +248,35 @@ the drawn core extracted.
   -0.08 V and -3.2 mV at +0.17 V with d = 1, +24.5 mV at +0.12 V with d = 0, tt), and that bit is a decision on a
   zero state. In the earlier runs the three conversions happened to hold the same bit, which is why the model's
   start-state line met them. The row stays in signoff/pending.
+
+## Faster integrator on the present floor plan
+
+A faster integrator was tried on the present drawn core and was not taken in. We kept its figures here for the
+floor plan that comes next. Each attempt had the 20u input pair replaced by a short one, the tail at 70 uA with
+branches of 52 uA, the CMFB sharing Cr with the outputs in phir and refreshing it in phi2 (Cr at most half of Cc),
+and boosters at 11 uA a side without the 96 fF capacitors. All figures are from `signoff sim` on the working tree.
+
+- **Attempt 1, short devices everywhere.** Pair 14u/0.13u (about 17 fF a side), cascodes 8u/0.25u and 20u/0.13u,
+  booster mirrors at L = 0.25 um with 14 fF on each output. The schematic settle bench read 0.024% at ss_cold and
+  85 C, against 0.77% for the present core on the same bench, once the bench also refreshed Cr under rst. The gain
+  bench read 59.2 dB at ss_cold and 85 C (schematic), because boosters with 0.25 um output devices give a loop gain
+  near 15 and the folding node sees 14 kohm. The holding loop kept 39.6 degrees at ss_cold and -20 C.
+- **Attempt 2, gain back.** Cascodes 12u/0.5u and 30u/0.25u, pair 18u/0.13u (21 fF), the booster output devices and
+  their mirror partners at L = 0.5 um with a quarter of the width over length, so that their gate area stayed the
+  same. The gain bench read 65.0 dB at ss_cold and 85 C (schematic and extracted alike). On the extracted core the
+  settle step rang at about 250 MHz and read 0.98% (tau 1.9 ns), and the holding loop kept 40 degrees at ss_cold and
+  -20 C. Both loops show a notch of 30 to 50 degrees at the boosters' crossover (350 to 400 MHz), and only at -20 C
+  does the holding loop cross over there.
+- **Attempt 3, a slower holding loop.** Cc 6u, Cr 3.6u and 2u/4u sharing switches, so that Cr loads the outputs in
+  phir. The holding loop kept 53 to 57 degrees at ss_cold and -20 C on the extracted core and 63 to 77 degrees
+  elsewhere, but the NMOS booster's common-mode loop kept 40 to 45 degrees against 45, and the gain margin at ss_cold
+  and 85 C was 0.04 dB.
+- **Cause.** The drawn core puts 27 fF of wiring on each folding node and PMOS cascode source and 20 fF on each
+  cascode gate, which halves the booster window (the boosters' crossover against half the sensed node's pole, about
+  0.75 GHz). Within it the boosters cannot be fast enough for the holding loop at ss_cold and -20 C and damped enough
+  at ff_hot, with enough gain at ss_cold and 85 C. The booster-window rows stay in signoff/pending, and the next step
+  is the hand-drawn floor plan within the plan's wiring budget, on which the same sizes are to be tried again.
+- **Gain bench latched above the supply.** With the CMFB sharing in phir, the gain bench's operating point at ss_cold
+  and -20 C put cmc at 2.3 V and the outputs at vdd. The common-mode servo is a controlled source, and above vdd it
+  turned on the PMOS of an open sharing switch, which pulled vbn up with it. A servo held within the supplies gave
+  70.5 dB there.
