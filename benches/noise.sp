@@ -1,30 +1,12 @@
 Dercol integrator noise from .noise, integrating and holding states with the choppers held straight
 
-* SUPPLY AND REFERENCES
-* Every reference is a bench buffer behind 50 ohm and 2 pF. Each state has its own network, so that no device noise
-* crosses between the states through a shared reference node.
+.include benches/references.inc
+
+* SUPPLY
 vdd vdd 0 {vdd}
 vss vss 0 0
 vhi hi 0 {vdd}
 vlo lo 0 0
-vcmo_s vcmo_s 0 0.6
-vcmi_s vcmi_s 0 0.25
-vrin_s vrin_s 0 0.6
-vrefp_s vrefp_s 0 dc 0.71 ac 1
-vrefn_s vrefn_s 0 0.49
-
-.subckt references vcmo vcmi vrin vrefp vrefn vcmo_s vcmi_s vrin_s vrefp_s vrefn_s
-rcmo vcmo_s vcmo 50
-ccmo vcmo 0 2p
-rcmi vcmi_s vcmi 50
-ccmi vcmi 0 2p
-rrin vrin_s vrin 50
-crin vrin 0 2p
-rrefp vrefp_s vrefp 50
-crefp vrefp 0 2p
-rrefn vrefn_s vrefn 50
-crefn vrefn 0 2p
-.ends references
 
 .include benches/sampler.inc
 
@@ -41,12 +23,14 @@ lcm scm cmc 1T
 .ends servo
 
 * SAMPLING CAPACITOR
+* vcs is also the input source of every noise analysis, since only the output noise is read.
 vcs cs 0 dc 0 ac 1
 xcs1 cs 0 cap_cmim w=4u l=4u
 xcs2 cs 0 cap_cmim w=4u l=4u
 
 * INTEGRATING STATE, PHI2
-xref2 vcmo2 vcmi2 vrin2 vrefp2 vrefn2 vcmo_s vcmi_s vrin_s vrefp_s vrefn_s references
+* Each state has its own references, so that no device noise crosses between the states through them.
+xref2 vrefp2 vrefn2 vrin2 vcmi2 vcmo2 references
 xbias2 iref2 vbn2 vbnc2 vbp2 vbpc2 vdd vss bias
 iref2 vdd iref2 10u
 xcore2 vgp2 vgn2 inp2 inn2 outp2 outn2 fbp2 fbn2 stp2 stn2 sbp2 sbn2 lo hi hi lo vcmo2 vbn2 vbnc2 vbp2 vbpc2 vdd vss core
@@ -60,7 +44,7 @@ ecsp2 csp2 0 stp2 sbp2 1
 ecsn2 csn2 0 stn2 sbn2 1
 
 * HOLDING STATE, PHI1
-xref1 vcmo1 vcmi1 vrin1 vrefp1 vrefn1 vcmo_s vcmi_s vrin_s vrefp_s vrefn_s references
+xref1 vrefp1 vrefn1 vrin1 vcmi1 vcmo1 references
 xbias1 iref1 vbn1 vbnc1 vbp1 vbpc1 vdd vss bias
 iref1 vdd iref1 10u
 xcore1 vgp1 vgn1 inp1 inn1 outp1 outn1 fbp1 fbn1 stp1 stn1 sbp1 sbn1 hi lo lo hi vcmo1 vbn1 vbnc1 vbp1 vbpc1 vdd vss core
@@ -74,7 +58,7 @@ xldn1 fbn1 vss cparasitic c=15f
 * OTA INPUT CAPACITANCE
 * Both input-chopper switches are off, as at the instant a swap freezes the OTA inputs. The inputs get their DC from
 * a servo through 1T and their AC through 1 nF, driven in antiphase.
-xref3 vcmo3 vcmi3 vrin3 vrefp3 vrefn3 vcmo_s vcmi_s vrin_s vrefp_s vrefn_s references
+xref3 vrefp3 vrefn3 vrin3 vcmi3 vcmo3 references
 xbias3 iref3 vbn3 vbnc3 vbp3 vbpc3 vdd vss bias
 iref3 vdd iref3 10u
 xcore3 vcmi3 vcmi3 inp3 inn3 outp3 outn3 fbp3 fbn3 stp3 stn3 sbp3 sbn3 hi lo lo hi vcmo3 vbn3 vbnc3 vbp3 vbpc3 vdd vss core
@@ -104,21 +88,23 @@ let cs_ff = 1e15*mag(i(vcs))/(2*pi*1e6)
 let cg_ff = 1e15*mag(i(vcg))/(2*pi*1e6)
 echo "$&cs_ff $&cg_ff" > noise_capacitors.txt
 
+* TRANSIT FREQUENCIES
+op
+show n : fug > noise_transit.txt
+
 * FLICKER SPECTRUM, INTEGRATING STATE
 * Plot names follow the order of the analyses, so this stays the first noise analysis.
-noise v(csp2,csn2) vrefp_s dec 10 50 5G 1
+noise v(csp2,csn2) vcs dec 10 50 5G 1
 setplot noise1
 wrdata noise_flicker.txt all
 
-* INTEGRATED NOISE
-* Across Cs the phi2 switches leave a tail above 10 GHz, so that sweep runs to 200 GHz. The holding state stops at
-* 20 GHz, about eight times the input pair's fT, because the model's induced gate noise on the OTA inputs keeps the
-* integral rising to 200 GHz.
-noise v(csp2,csn2) vrefp_s dec 10 50 200G 1
-setplot noise4
+* WHITE SPECTRA
+* The switch network's kT/C leaves a tail above 20 GHz, so both sweeps run to 200 GHz.
+noise v(csp2,csn2) vcs dec 10 50 200G 1
+setplot noise3
 wrdata noise_integrating.txt all
-noise v(inp1,inn1) vrefp_s dec 10 50 20G 1
-setplot noise6
+noise v(inp1,inn1) vcs dec 10 50 200G 1
+setplot noise5
 wrdata noise_holding.txt all
 .endc
 .end

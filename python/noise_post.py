@@ -18,6 +18,13 @@ CG_RANGE_FF = (5.0, 150.0)
 # because the extracted core names them by number. Flicker of any other device but the bias is counted unchopped.
 CHOPPED_BLOCK = re.compile(r"x(core|bias)\d*")
 
+# The device model's induced gate noise (igig) keeps rising past a device's transit frequency, where the
+# quasi-static model no longer holds, so the OTA devices' igig is integrated only up to their own transit frequency.
+OTA_BLOCK = re.compile(r"xcore\d*")
+FLICKER_SUFFIXES = ("_flicker", "_1overf")
+# ngspice's show command prints device names cut to this length
+SHOWN_NAME = 21
+
 
 def noise_gain(osr=OSR):
     """Sum of the squared filter weights, each weight normalized by the sum of all."""
@@ -118,19 +125,102 @@ def read_capacitors(path):
     return cs_ff * 1e-15, cg_ff * 1e-15
 
 
-def white_power(path):
-    """Integrated output noise in V2 less every flicker term, from a totals file of one row."""
+def band_power(frequency, density, top=None):
+    """Integral of a density from the first frequency to top (the last by default), as a power law between points."""
+    total = 0.0
+    for f1, f2, s1, s2 in zip(frequency[:-1], frequency[1:], density[:-1], density[1:]):
+        if top is not None and f1 >= top:
+            break
+        end = f2 if top is None else min(f2, top)
+        if s1 > 0 and s2 > 0:
+            slope = math.log(s2 / s1) / math.log(f2 / f1)
+            if abs(slope + 1) < 1e-9:
+                total += s1 * f1 * math.log(end / f1)
+            else:
+                total += s1 * f1 / (slope + 1) * ((end / f1) ** (slope + 1) - 1)
+        else:
+            at_end = s1 + (s2 - s1) * (end - f1) / (f2 - f1)
+            total += 0.5 * (s1 + at_end) * (end - f1)
+    return total
+
+
+def read_transit(path):
+    """Transit frequency (Hz) of each MOS device, by its name as ngspice's show command prints it.
+
+    A name that two devices share after the cut maps to None, and so does a value that is not a number.
+    """
+    text = Path(path).read_text()
+    found, names = {}, []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["device"]:
+            names = fields[1:]
+        elif fields[:1] == ["fug"]:
+            if len(fields) - 1 != len(names):
+                raise ValueError(f"{path}: {len(fields) - 1} transit frequencies for {len(names)} devices")
+            for name, field in zip(names, fields[1:]):
+                try:
+                    value = float(field)
+                except ValueError:
+                    value = None
+                found[name] = None if name in found or value is None or not math.isfinite(value) else value
+            names = []
+    if not found:
+        raise ValueError(f"{path}: no transit frequencies")
+    return found
+
+
+def transit_frequency(device, transit):
+    shown = [name for name in transit if device.startswith(name) and (len(name) >= SHOWN_NAME or device == name)]
+    if len(shown) != 1 or transit[shown[0]] is None:
+        raise ValueError(f"no single transit frequency for {device}")
+    return max(transit[shown[0]], 0.0)
+
+
+def noise_terms(names, rows):
+    """Each device's noise sources in V2/Hz, without the device totals and the sum."""
+    listed = set(names)
+    totals = {name.rsplit("_", 1)[0] for name in names if name.rsplit("_", 1)[0] in listed}
+    terms = {}
+    for index, name in enumerate(names):
+        if name.startswith("onoise_") and name != "onoise_spectrum" and name not in totals:
+            terms[name[len("onoise_"):]] = terms.get(name[len("onoise_"):], 0.0) + rows[:, index] ** 2
+    return terms
+
+
+def white_power(path, transit):
+    """White output noise in V2 over the sweep, with each OTA device's igig cut at its transit frequency.
+
+    Returns the white power, the power that the cut drops, the transit frequency of the device that loses most and
+    the top of the sweep.
+    """
     names, rows = read_columns(path)
-    if rows.shape[0] != 1 or "onoise_total" not in names:
-        raise ValueError(f"{path}: not one row of integrated noise")
-    values = rows[0]
-    total = values[names.index("onoise_total")] ** 2
-    flicker = sum(value**2 for name, value in zip(names, values)
-                  if name.startswith("onoise_total_") and name.endswith("_flicker"))
-    white = total - flicker
+    frequency = rows[:, 0]
+    if names[0] != "frequency" or rows.shape[0] < 10 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ValueError(f"{path}: no rising frequency column")
+    if "onoise_spectrum" not in names:
+        raise ValueError(f"{path}: no onoise_spectrum")
+    terms = noise_terms(names, rows)
+    spectrum = rows[:, names.index("onoise_spectrum")] ** 2
+    if not terms or not np.allclose(sum(terms.values()), spectrum, rtol=1e-4, atol=0):
+        raise ValueError(f"{path}: the noise terms do not add up to onoise_spectrum")
+
+    white, dropped, worst = 0.0, 0.0, (0.0, 0.0)
+    for name, density in terms.items():
+        if name.endswith(FLICKER_SUFFIXES):
+            continue
+        whole = band_power(frequency, density)
+        device = name[:-len("_igig")]
+        if name.endswith("_igig") and any(OTA_BLOCK.fullmatch(part) for part in device.split(".")):
+            cut = transit_frequency(device, transit)
+            kept = band_power(frequency, density, cut)
+            dropped += whole - kept
+            worst = max(worst, (whole - kept, cut))
+            whole = kept
+        white += whole
     if not white > 0:
-        raise ValueError(f"{path}: no white noise left after the flicker terms")
-    return white
+        raise ValueError(f"{path}: no white noise")
+    return white, dropped, worst[1], frequency[-1]
 
 
 def flicker_spectra(path):
@@ -143,7 +233,7 @@ def flicker_spectra(path):
     plain = np.zeros_like(frequency)
     count = 0
     for index, name in enumerate(names):
-        if not (name.startswith("onoise_") and name.endswith("_flicker")):
+        if not (name.startswith("onoise_") and name.endswith(FLICKER_SUFFIXES)):
             continue
         count += 1
         path_parts = name[len("onoise_"):].split(".")
@@ -165,14 +255,15 @@ def swap_part(hold_v2, cs, cg, osr=OSR):
 
 
 def estimate(folder, temp_c, osr=OSR):
-    """Parts in V2, input-referred, for one conversion."""
+    """Parts in V2, input-referred, for one conversion, with what the cut at the transit frequencies drops."""
     folder = Path(folder)
     cs, cg = read_capacitors(folder / "noise_capacitors.txt")
+    transit = read_transit(folder / "noise_transit.txt")
     frequency, chopped, plain = flicker_spectra(folder / "noise_flicker.txt")
-    across = white_power(folder / "noise_integrating.txt")
+    across, across_dropped, _, _ = white_power(folder / "noise_integrating.txt", transit)
     # The charge that a swap moves alternates in sign from one swap to the next, so the slow part of the
     # holding-state noise is chopped like the offset and only its white part is frozen sample by sample.
-    hold = white_power(folder / "noise_holding.txt")
+    hold, hold_dropped, cut, top = white_power(folder / "noise_holding.txt", transit)
     flicker = (filtered_power(frequency, chopped, osr, chopped=True)
                + filtered_power(frequency, plain, osr, chopped=False))
     return {
@@ -182,6 +273,9 @@ def estimate(folder, temp_c, osr=OSR):
         "white": across * noise_gain(osr),
         "flicker": flicker,
         "swap": swap_part(hold, cs, cg, osr),
+        "cut_dropped": across_dropped * noise_gain(osr) + swap_part(hold_dropped, cs, cg, osr),
+        "cut_hz": cut,
+        "top_hz": top,
     }
 
 
@@ -201,8 +295,12 @@ def main():
     print(f"cg_ff = {parts['cg_ff']:.4g}")
     for name in ("ktc", "white", "flicker", "swap"):
         print(f"{name}_uv2 = {1e12 * parts[name]:.4g}")
+    print(f"cut_ghz = {1e-9 * parts['cut_hz']:.4g}")
+    print(f"cut_dropped_uv2 = {1e12 * parts['cut_dropped']:.4g}")
     print(f"input_uv = {1e6 * math.sqrt(sum(noise)):.4g}")
     print("note: input_uv is an estimate from .noise plus sampled kTC, because ngspice has no periodic noise analysis")
+    print(f"note: white noise is integrated to {1e-9 * parts['top_hz']:.4g} GHz, but the OTA devices' induced gate noise "
+          "only to each device's transit frequency (cut_ghz where most is cut), which drops cut_dropped_uv2")
     return 0
 
 

@@ -40,6 +40,30 @@ def sampled_one_over_f(osr, low, high, chopped):
     return variance
 
 
+def write_spectrum(path, frequency, terms):
+    """An ngspice noise spectrum: each term in V2/Hz, written as V/sqrt(Hz), with device totals and the sum."""
+    names, columns = ["frequency"], [frequency]
+    devices = {}
+    for name, density in terms.items():
+        devices.setdefault(name.rsplit("_", 1)[0], []).append(density)
+        names.append("onoise_" + name)
+        columns.append(np.sqrt(density))
+    for device, parts in devices.items():
+        names.append("onoise_" + device)
+        columns.append(np.sqrt(sum(parts)))
+    names.append("onoise_spectrum")
+    columns.append(np.sqrt(sum(terms.values())))
+    rows = np.column_stack(columns)
+    Path(path).write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+
+
+def write_transit(path, transit):
+    shown = [(name[:21], value) for name, value in transit.items()]
+    Path(path).write_text(" PSP103VA: A simulator independent device loaded with OSDI\n"
+                          "     device " + " ".join(name for name, _ in shown) + "\n"
+                          "        fug " + " ".join(f"{value:g}" for _, value in shown) + "\n")
+
+
 def run_post(folder):
     return subprocess.run(
         [sys.executable, str(ROOT / "python" / "noise_post.py")],
@@ -70,6 +94,88 @@ def test_flat_spectrum_through_the_filter(osr, chopped):
     density = np.full_like(frequency, 1e-16)
     power = noise_post.filtered_power(frequency, density, osr, chopped=chopped)
     assert power == pytest.approx(1e-16 * 4 * CLOCK_HZ * float(squared_weights(osr)), rel=1e-3)
+
+
+# CUT AT THE TRANSIT FREQUENCY
+SWEEP = 50 * 10 ** (np.arange(97) / 10)   # 50 Hz to 199 GHz, 10 points a decade, as the deck
+OTA = "n.xcore2.xota.xm1.nsg13_lv_pmos"
+SWITCH = "n.xsmp2.xtp2.xm.nsg13_lv_nmos"
+
+
+def test_band_power_of_power_laws():
+    f = SWEEP
+    low, high = f[0], f[-1]
+    assert noise_post.band_power(f, np.full_like(f, 2e-18)) == pytest.approx(2e-18 * (high - low), rel=1e-12)
+    assert noise_post.band_power(f, 3e-30 * f**2) == pytest.approx(1e-30 * (high**3 - low**3), rel=1e-9)
+    assert noise_post.band_power(f, 1e-9 / f) == pytest.approx(1e-9 * math.log(high / low), rel=1e-9)
+    # a top between two points of the sweep
+    assert noise_post.band_power(f, 3e-30 * f**2, 1.234e9) == pytest.approx(1e-30 * (1.234e9**3 - low**3), rel=1e-9)
+    assert noise_post.band_power(f, 3e-30 * f**2, 10.0) == 0.0
+
+
+def cut_case(folder, transit_hz=1e9):
+    """Flat channel noise of 1e-7 V2 on each device, and igig rising as f^2 with 1e-7 V2 below 1 GHz on each."""
+    f = SWEEP
+    per_hz = 1e-7 / (f[-1] - f[0])
+    rising = 3e-7 / (1e27 - f[0] ** 3) * f**2
+    write_spectrum(folder / "spectrum.txt", f, {
+        f"{OTA}_idid": np.full_like(f, per_hz),
+        f"{OTA}_igig": rising,
+        f"{OTA}_flicker": 1e-9 / f,
+        f"{SWITCH}_idid": np.full_like(f, per_hz),
+        f"{SWITCH}_igig": rising,
+    })
+    write_transit(folder / "transit.txt", {SWITCH: 20.0, OTA: transit_hz})
+    above = 1e-7 * (f[-1] ** 3 - 1e27) / (1e27 - f[0] ** 3)
+    return folder / "spectrum.txt", folder / "transit.txt", above
+
+
+def test_cut_drops_only_the_ota_gate_noise_above_its_transit_frequency(tmp_path):
+    spectrum, transit, above = cut_case(tmp_path)
+    white, dropped, cut, top = noise_post.white_power(spectrum, noise_post.read_transit(transit))
+    # both flat parts, the OTA's igig below 1 GHz and the switch's igig over the whole sweep
+    assert white == pytest.approx(3e-7 + above, rel=1e-6)
+    assert dropped == pytest.approx(above, rel=1e-6)
+    assert cut == 1e9 and top == pytest.approx(SWEEP[-1])
+
+
+@pytest.mark.parametrize("transit_hz", [0.5e9, 2e9])
+def test_cut_follows_the_transit_frequency(tmp_path, transit_hz):
+    spectrum, transit, above = cut_case(tmp_path, transit_hz)
+    white, *_ = noise_post.white_power(spectrum, noise_post.read_transit(transit))
+    ota_igig = 1e-7 * (transit_hz**3 - SWEEP[0] ** 3) / (1e27 - SWEEP[0] ** 3)
+    assert white == pytest.approx(2e-7 + ota_igig + 1e-7 + above, rel=1e-6)
+
+
+def test_spectrum_that_does_not_add_up_fails(tmp_path):
+    spectrum, transit, _ = cut_case(tmp_path)
+    lines = spectrum.read_text().splitlines()
+    names = lines[0].split()
+    dropped = names.index(f"onoise_{SWITCH}_idid")
+    kept = [" ".join(field for index, field in enumerate(line.split()) if index != dropped) for line in lines]
+    spectrum.write_text("\n".join(kept) + "\n")
+    with pytest.raises(ValueError, match="add up"):
+        noise_post.white_power(spectrum, noise_post.read_transit(transit))
+
+
+def test_ota_device_without_transit_frequency_fails(tmp_path):
+    spectrum, transit, _ = cut_case(tmp_path)
+    write_transit(transit, {SWITCH: 20.0})
+    with pytest.raises(ValueError, match="transit frequency"):
+        noise_post.white_power(spectrum, noise_post.read_transit(transit))
+    transit.write_text("     device n.xcore2.xota.xm1.nsg\n        fug ?????????\n")
+    with pytest.raises(ValueError, match="transit frequency"):
+        noise_post.white_power(spectrum, noise_post.read_transit(transit))
+
+
+def test_garbled_transit_file_fails(tmp_path):
+    path = tmp_path / "transit.txt"
+    path.write_text("     device n.xcore2.xota.xm1.nsg n.xsmp2.xtp2.xm.nsg13\n        fug 1e9\n")
+    with pytest.raises(ValueError):
+        noise_post.read_transit(path)
+    path.write_text("no devices here\n")
+    with pytest.raises(ValueError):
+        noise_post.read_transit(path)
 
 
 # CHOP SEQUENCE
@@ -113,11 +219,14 @@ def test_swap_part_by_hand():
 
 
 def test_known_case():
+    # Each white spectrum of the case holds 1e-7 V2 of the OTA's igig below its 1 GHz transit frequency, and more
+    # above it that the cut drops.
     parts = noise_post.estimate(KNOWN, 85.0)
     gain = float(squared_weights(1000))
     assert (parts["cs_ff"], parts["cg_ff"]) == pytest.approx((49.0, 30.0))
     assert parts["ktc"] == pytest.approx(2.41953e-10, rel=1e-4)
     assert parts["white"] == pytest.approx(3e-7 * gain, rel=1e-6)
+    assert parts["cut_hz"] == 1e9
     assert parts["swap"] == pytest.approx(7.18985e-10, rel=1e-4)
     # the amplifier's flicker is chopped and the switch's is not
     flicker = (1e-9 * sampled_one_over_f(1000, 50, 5e9, chopped=True)
@@ -133,7 +242,9 @@ def test_whole_post_prints_the_estimate():
     total = math.sqrt(sum(parts[name] for name in ("ktc", "white", "flicker", "swap")))
     assert printed["input_uv"] == pytest.approx(1e6 * total, rel=1e-3)
     assert printed["swap_uv2"] == pytest.approx(719.0, rel=1e-3)
-    assert "estimate" in result.stdout and "periodic noise" in result.stdout
+    assert printed["cut_ghz"] == pytest.approx(1.0)
+    assert printed["cut_dropped_uv2"] == pytest.approx(1e12 * parts["cut_dropped"], rel=1e-3)
+    assert "estimate" in result.stdout and "periodic noise" in result.stdout and "transit frequency" in result.stdout
 
 
 # INPUTS THAT MUST FAIL
@@ -159,6 +270,11 @@ def test_garbled_spectrum_fails(tmp_path):
 
 def test_negative_noise_fails(tmp_path):
     result = run_post(broken_case(tmp_path, "noise_holding.txt", "noise_holding_negative.txt"))
+    assert result.returncode != 0 and "error" in result.stderr
+
+
+def test_missing_transit_frequencies_fail(tmp_path):
+    result = run_post(broken_case(tmp_path, "noise_transit.txt"))
     assert result.returncode != 0 and "error" in result.stderr
 
 
