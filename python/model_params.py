@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -27,6 +28,11 @@ FIT_CYCLES = 20
 RESET_CYCLES = 3
 FIRST_STEP = 3
 CM_POLES = np.arange(0.40, 0.951, 0.01)
+
+# hold_run.sp
+HOLD_STATE = 0.25
+HOLD_CYCLES = 3
+HOLD_FIRST = 1
 
 
 class SimulationError(ModelError):
@@ -68,9 +74,13 @@ def simulate(folder, source, setting, params=None):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                                        + "".join(f"osdi {osdi / name}.osdi\n" for name in OSDI)
                                        + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / "run.log").write_text(done.stdout)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    (folder / "cpu.txt").write_text(f"cpu_s = {cpu:.1f}\n")
     errors = [line for line in done.stdout.splitlines()
               if re.match(r"\s*(error|fatal)(\s*:|\s+on\s+line|\s*-)", line, re.I)]
     if done.returncode or errors:
@@ -211,6 +221,43 @@ def column_terms(folder, setting):
                 (second, states[split:], bits[split:], phases[split:] * phases[split])])
 
 
+# HOLD RUN
+def hold_states(path):
+    """Differential state on the Ci output plates just before each clk rise."""
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 3:
+        raise ModelError(f"{path}: expected time, clk and state")
+    time, clk, held = data.T
+    rising = np.flatnonzero((clk[:-1] < 0.6) & (clk[1:] >= 0.6)) + 1
+    return np.interp(time[rising] - 0.05e-9, time, held)
+
+
+def hold_leakage(plus, minus, first=HOLD_FIRST):
+    """a from holds preset to either sign: the geometric mean of the per-cycle ratios over whole chop periods.
+
+    The difference of the two holds carries no offset, chopped or not, so only the leakage moves it. The cycles
+    before first are left out, because the chop flip-flop may not swap in the first cycle after the preset.
+    """
+    count = min(len(plus), len(minus))
+    steps = (count - 1 - first) // 2 * 2
+    if steps < 2:
+        raise ModelError(f"the hold runs gave {len(plus)} and {len(minus)} cycle ends, too few for a chop period")
+    difference = np.asarray(plus[:count], float) - np.asarray(minus[:count], float)
+    start, end = difference[first], difference[first + steps]
+    if not (start > 0 and end > 0):
+        raise ModelError(f"the held state went from {start:.4g} V to {end:.4g} V, not a decay of a positive state")
+    return float((end / start) ** (1 / steps))
+
+
+def hold_terms(folder, setting):
+    ends = []
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        simulate(Path(folder) / name, "model/hold_run.sp", setting,
+                 {"state": sign * HOLD_STATE, "cycles": HOLD_CYCLES})
+        ends.append(hold_states(Path(folder) / name / "hold_run.txt"))
+    return hold_leakage(*ends)
+
+
 # CAPACITORS
 def capacitances(log):
     """fF from each drive (vsbp vsbn vfbp vfbn) to each island net (vstp vstn vvgp vvgn)."""
@@ -264,6 +311,7 @@ def white_noise(folder, setting, temp_c):
 def parameters(setting, folder=None):
     folder = Path(folder or setting["dir"]) / "model"
     column = column_terms(folder / "column", setting)
+    column["a_hold"] = hold_terms(folder / "hold", setting)
     settle = settling_terms(folder / "settle", setting)
     trip = comparator_trip(folder / "comparator", setting)
     noise = white_noise(folder / "noise", setting, float(setting["temp"]))
@@ -289,6 +337,7 @@ def main():
     for name, value in vars(found).items():
         print(f"{name} = {value:.6g}")
     print(f"fit_rms_uv = {1e6 * column['fit_rms_v']:.4g}")
+    print(f"a_hold = {column['a_hold']:.6g}")
     return 0
 
 

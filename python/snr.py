@@ -38,6 +38,11 @@ def slope(vin, decoded):
     return np.polyfit(np.asarray(vin, float), np.asarray(decoded, float), 1)[0]
 
 
+def leakage_difference_pct(column, hold):
+    """The column's a less the hold run's, in % of the state a cycle; positive where the column keeps more."""
+    return 100 * (column - hold)
+
+
 def decode(conversions):
     return np.array([parabolic.decode(conversion.bits, OSR) for conversion in conversions])
 
@@ -46,7 +51,7 @@ def main():
     try:
         setting = model_params.environment()
         folder = Path(setting["dir"]) / "snr"
-        parameters, _ = model_params.parameters(setting)
+        parameters, column = model_params.parameters(setting)
         seed = int(setting.get("seed") or 1)
 
         # LINEARITY WITH NOISE
@@ -78,6 +83,9 @@ def main():
     print(f"peak_state_v = {peak:.4g}")
     print(f"slope_low = {slopes['low']:.4g}")
     print(f"slope_high = {slopes['high']:.4g}")
+    print(f"leakage_column = {column['a']:.6g}")
+    print(f"leakage_hold = {column['a_hold']:.6g}")
+    print(f"leakage_difference_pct = {leakage_difference_pct(column['a'], column['a_hold']):.4g}")
     print("note: snr_db is the real-number model's, with parameters from block decks at this corner")
     return 0
 

@@ -102,10 +102,12 @@ def synthetic_conversion(p, vin, count, rng):
     return vin, np.array(states), np.array(bits + [1]), np.array(phases + [1])
 
 
-def test_fit_recovers_known_terms():
+@pytest.mark.parametrize("cycles", [40, model_params.FIT_CYCLES])
+def test_fit_recovers_known_terms(cycles):
     rng = np.random.default_rng(3)
     p = dataclasses.replace(LEAKY, v0_slope=0.06)
-    found = model_params.fit([synthetic_conversion(p, -0.08, 40, rng), synthetic_conversion(p, 0.12, 40, rng)])
+    found = model_params.fit([synthetic_conversion(p, -0.08, cycles, rng),
+                              synthetic_conversion(p, 0.12, cycles, rng)])
     assert found["a"] == pytest.approx(p.a, abs=1e-3)
     assert found["bd"] == pytest.approx(p.bd, rel=1e-3)
     assert found["bi"] == pytest.approx(p.bi, rel=3e-3)
@@ -178,3 +180,44 @@ def test_fpn_residuals_after_trim():
 def test_capacitor_log_must_be_whole():
     with pytest.raises(model.ModelError):
         model_params.capacitances("vsbp vstp = 1.0\n")
+
+
+# HOLD RUN
+def held(a, start, count, oc=3e-3, o=-4e-4, first_loss=0.01):
+    """Cycle ends of a hold: the first cycle loses first_loss of the state, then v = a v + chop oc + o."""
+    states = [start, (1 - first_loss) * start]
+    for n in range(1, count):
+        states.append(a * states[-1] + (-1) ** n * oc + o)
+    return np.array(states)
+
+
+def test_hold_leakage_from_either_sign():
+    plus, minus = held(0.9984, 0.25, 3), held(0.9984, -0.25, 3)
+    assert model_params.hold_leakage(plus, minus) == pytest.approx(0.9984, abs=1e-9)
+    # a single hold carries the offsets, and a plain ratio of its ends misses a by far more than the tolerance
+    assert abs((plus[3] / plus[1]) ** 0.5 - 0.9984) > 1e-3
+    longer = model_params.hold_leakage(held(0.997, 0.25, 7), held(0.997, -0.25, 7))
+    assert longer == pytest.approx(0.997, abs=1e-9)
+
+
+def test_hold_leakage_needs_a_chop_period_and_a_positive_state():
+    with pytest.raises(model.ModelError):
+        model_params.hold_leakage(held(0.998, 0.25, 2), held(0.998, -0.25, 2))
+    with pytest.raises(model.ModelError):
+        model_params.hold_leakage(held(0.998, -0.25, 3), held(0.998, 0.25, 3))
+
+
+def test_hold_states_before_each_clock_rise(tmp_path):
+    time = np.arange(0, 50.001, 0.01) * 1e-9
+    clk = np.where((time * 1e9 - 5) % 15 < 7.5, 1.2, 0.0) * (time >= 5e-9)
+    state = 0.25 - 1e-3 * np.floor((time * 1e9 - 5) / 15 + 1)
+    path = tmp_path / "hold_run.txt"
+    np.savetxt(path, np.column_stack([time, clk, state]), header="time clk held", comments="")
+    assert model_params.hold_states(path) == pytest.approx([0.25, 0.249, 0.248, 0.247], abs=1e-12)
+    np.savetxt(path, np.column_stack([time, clk]), header="time clk", comments="")
+    with pytest.raises(model.ModelError):
+        model_params.hold_states(path)
+
+
+def test_leakage_difference_sign():
+    assert snr.leakage_difference_pct(0.9968, 0.9984) == pytest.approx(-0.16)
