@@ -27,7 +27,7 @@ def main():
     try:
         setting = model_params.environment()
         folder = Path(setting["dir"])
-        parameters, _ = model_params.parameters(setting)
+        parameters, column = model_params.parameters(setting)
 
         # TRANSISTORS
         model_params.simulate(folder / "agreement", "model/column_run.sp", setting,
@@ -50,6 +50,7 @@ def main():
     print(f"max_error_mv = {1e3 * error.max():.4g}")
     print(f"final_error_mv = {1e3 * error[-1]:.4g}")
     print(f"a = {parameters.a:.6g}")
+    print(f"a_hold = {column['a_hold']:.6g}")
     return 0
 
 
