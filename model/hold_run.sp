@@ -39,14 +39,14 @@ xldn fbn vss cparasitic c=15f
 * PRESET
 * As the column's reset switches, with the Ci output plates held at vcmo +- state/2 rather than shorted. cmc is
 * held at the CMFB loop's steady state, because the switched-capacitor loop needs many cycles to find it.
-XMRP vgp rst vcmi vss sg13_lv_nmos w=1u l=0.13u
+XMRP vgp rst vcmi vss sg13_lv_nmos w=1u l=0.13u   ; the column's island clamp
 XMRN vgn rst vcmi vss sg13_lv_nmos w=1u l=0.13u
 epp prep 0 value={v(vcmo)+state/2}
 epn pren 0 value={v(vcmo)-state/2}
 xtpp fbp prep rst rstb vdd vss column_tgate
 xtpn fbn pren rst rstb vdd vss column_tgate
 ecm scm 0 value={v(vbn)+0.5*(v(outp)+v(outn))-v(vcmo)}
-XMCN xcore.cmc rst scm vss sg13_lv_nmos w=1u l=0.13u
+XMCN xcore.cmc rst scm vss sg13_lv_nmos w=1u l=0.13u   ; small, as it only holds a capacitor node
 XMCP xcore.cmc rstb scm vdd sg13_lv_pmos w=2u l=0.13u
 
 * OPERATING POINT
