@@ -89,6 +89,7 @@ let cg_ff = 1e15*mag(i(vcg))/(2*pi*1e6)
 echo "$&cs_ff $&cg_ff" > noise_capacitors.txt
 
 * TRANSIT FREQUENCIES
+* The post stops each OTA device's induced gate noise at the device's own transit frequency.
 op
 show n : fug > noise_transit.txt
 
