@@ -283,6 +283,19 @@ def capacitor_weights(folder, setting):
     return weights(capacitances(simulate(folder, "model/capacitors.sp", setting)))
 
 
+# SETTLING
+def settling_terms(folder, setting):
+    log = simulate(folder, "benches/settle.sp", setting)
+    window = printed(log, "window_ns")
+    error = max(printed(log, "error_rise_pct"), printed(log, "error_fall_pct")) / 100
+    waves = np.loadtxt(Path(folder) / "settle_waves.txt")
+    time, rise, fall = waves[:, 0] * 1e9, waves[:, 1], waves[:, 3]
+    start = (time > 5.5) & (time < 7.5)
+    slew = max(np.max(np.abs(np.gradient(trace[start], time[start]))) for trace in (rise, fall))
+    tau = window / math.log(1 / error) if 0 < error < 1 else 0.0
+    return {"window": window, "tau": tau, "slew": slew}
+
+
 # COMPARATOR AND NOISE
 def comparator_trip(folder, setting):
     return printed(simulate(folder, "benches/comparator_offset.sp", setting), "offset_mv") / 1e3
@@ -299,16 +312,17 @@ def parameters(setting, folder=None):
     folder = Path(folder or setting["dir"]) / "model"
     column = column_terms(folder / "column", setting)
     column["a_hold"] = hold_terms(folder / "hold", setting)
+    settle = settling_terms(folder / "settle", setting)
     trip = comparator_trip(folder / "comparator", setting)
     noise = white_noise(folder / "noise", setting, float(setting["temp"]))
 
-    # The fit's weights are the column's own settled steps. The step bench's slew rate times its time constant is
-    # its largest step, well above any step of the column, so the model's settling would stay linear and only divide
-    # out of the fitted weights again.
-    found = Parameters(a=column["a"], bi=column["bi"], bd=column["bd"], oc=column["oc"], o=column["o"],
-                       k=column["k"], r=column["r"], voc=trip, sigma=column["bi"] * noise, tau=0.0, slew=1.0,
-                       window=0.0, v0=column["v0"], v0_slope=column["v0_slope"], cm_gain=column["cm_gain"],
-                       cm_pole=column["cm_pole"])
+    # The fit gives settled weights, and the model settles its own steps.
+    settled = 1 - math.exp(-settle["window"] / settle["tau"]) if settle["tau"] > 0 else 1.0
+    found = Parameters(a=column["a"], bi=column["bi"] / settled, bd=column["bd"] / settled,
+                       oc=column["oc"] / settled, o=column["o"] / settled, k=column["k"], r=column["r"],
+                       voc=trip, sigma=column["bi"] * noise, tau=settle["tau"], slew=settle["slew"],
+                       window=settle["window"], v0=column["v0"], v0_slope=column["v0_slope"],
+                       cm_gain=column["cm_gain"], cm_pole=column["cm_pole"])
     found.save(folder / "parameters.json")
     (folder / "fit.txt").write_text("".join(f"{name} = {value}\n" for name, value in column.items()))
     return found, column
