@@ -20,8 +20,10 @@ built yet, the entry names the part that will carry it, and signoff/pending list
      - Largest integrator step: the input pair steers nearly all of a 50 uA tail to one side, a 45 uA sink leaves the
        NMOS cascode with negative current, it cuts off and boost_n rails.
      - serious
-     - Tail 40 uA, output branches 30 uA, so each NMOS sink carries 50 uA (1.25 times the tail).
-     - settle bench, figures cascode_min_ua and boost_n_swing_mv, both step signs
+     - Each NMOS sink carries 1.25 times the tail. The chopped OTA has a 50 uA tail and 37.5 uA branches, so each
+       sink carries 62.5 uA.
+     - settle bench, figure boost_n_swing_mv for both step signs (the extracted core's numbered devices hide the
+       cascode current)
    * - R2
      - A coefficient generator that reloads itself every 1000 clocks runs free against the 1333.3-clock row, so row 2
        is weighted from h[333] and decodes 13 to 19% off.

@@ -33,7 +33,8 @@ of the named bench.
   at ss_cold (7.18 ns at ff_hot), and XN2 and XN4 at 1.3u restore the ss_cold currents, which gives 0.177%.
 - **Output common mode off centre.** At the 9u/1u width of the mirror ratio, the NMOS sinks ran about 3 uA strong and
   the gain bench's operating point put the output common mode 8 to 24 mV below vcmo over the corners (startup bench,
-  21 mV at tt against 20 mV). Sinks of 8.1u bring it to within -9 to +7 mV and the startup figure at tt to 1.0 mV.
+  21 mV at tt against 20 mV). Sinks of 8.1u brought it to within -9 to +7 mV and the startup figure at tt to 1.0 mV.
+  The sinks were scaled again with the chopped OTA's tail (9.45u, below).
 
 ## Clock generator
 
@@ -236,6 +237,18 @@ the drawn core extracted.
   one delay cell after the chop flip-flop's clock (0.16 to 0.18 ns after the input chopper opens), and the column
   drives the core's phi1 pins with it. The leakage is 0.996 at ff_hot and at ss_cold and 27 C, and the model's SNR is
   78.8 dB or more there (snr command, working tree).
+- **Column decks at a 200 ps step bound.** ngspice's smallest step is 1e-11 of the bound, and with a 200 ps bound the
+  128-cycle agreement run at tt stopped at 1.297 us (cycle 74) with "timestep too small" at vrefp. The column decks
+  keep the 50 ps bound.
+- **One 20 GHz cut on the holding-state noise.** It dropped the input chopper's kT/C tail (about 7% of the white noise
+  lies between 20 and 200 GHz) and kept the input pair's induced gate noise to eleven times its 1.75 GHz transit
+  frequency. Both sweeps now run to 200 GHz, and only each core device's induced gate noise stops at its own transit
+  frequency.
+- **Column fit at ss_cold and -20 C.** The fit leaves 3.1 mV rms there against 26 uV at tt, and its leakage swings
+  from 0.937 to 0.994 with the number of fitted cycles, so the SNR there follows the fit rather than the column. The
+  block hold run gives 0.9952 at that point. The fit keeps 20 cycles, and the phi1 disturbance there is still open.
+- **Hold run's first cycle.** The state drops 0.5 to 1.0% in the first cycle after the preset is released, then 0.09
+  to 0.16% a cycle. The cause was not found, and the leakage is taken from the second cycle on.
 - **SNR at ss, 1.08 V and -20 C.** Even with the late refresh the model reads 63.3 dB there (snr command, working
   tree). The swap starts 3.96 ns after the clk rise, after the comparator's decision, and the OTA is still recovering
   from it in phi2. Steps that start from states beyond 0.12 V miss the per-cycle fit by up to 6.6 mV (3.1 mV rms over
