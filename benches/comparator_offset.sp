@@ -21,7 +21,7 @@ Rsrcn srcn inn 2k
 Cinp inp 0 100f
 Cinn inn 0 100f
 
-Xdut inp inn clk outp outn vdd 0 comparator
+Xdut inp inn clk 0 outp outn vdd 0 comparator
 
 * OUTPUT LOAD
 Xlp1 loadp1 outp vlogic vlogic 0 sg13g2_nand2_1

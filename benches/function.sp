@@ -3,7 +3,9 @@ Dercol function: one DC input converted by the whole column in a 128-cycle run
 .param vin=0
 .param osr=128
 .param tper=15n
-* rst is released while clk is low, once the output common mode has settled from the operating point
+* rst is released while clk is low, once the output common mode has settled from the operating point. clkgen takes it
+* at the clk rise trise0 and releases the column at the end of that phi1, whose bit is the forced d = 0. en starts
+* the decimator on the next clock, so its first weight goes to that forced bit.
 .param trise0=185n
 .param trst=180n
 .param ten_on={trise0 + 10.5n}
@@ -44,9 +46,9 @@ adecimator [clk_dig rst_dig en_dig d_dig] [dump_dig valid_dig] decimator_rtl
 * halved the function run and moved two adjacent bits and the decoded input by 0.1 mV against trtol 1, but one
 * mismatch sample stopped on a time step too small. That sample runs through at 5.
 set xtrtol=5
-save d db clk rst en vin_set vtg5a#branch vtg6a#branch vcmo xcol.outp xcol.outn
-save xcol.phi2 xcol.chop1 xcol.chop2 xcol.chop1d xcol.chop2d xcol.xcmp.outa xcol.xcmp.outb
-tran 50p 2117n 0 50p
+save d clk rst vin_set vtg5a#branch vtg6a#branch vcmo xcol.outp xcol.outn
+save xcol.rsts xcol.phi2 xcol.chop1 xcol.chop2 xcol.chop1d xcol.chop2d xcol.xcmp.outa xcol.xcmp.outb
+tran 50p 2117n 0 250p
 meas tran itg5 find vtg5a#branch at=20n > /dev/null
 meas tran itg6 find vtg6a#branch at=20n > /dev/null
 let itg = abs(itg5)
@@ -56,7 +58,7 @@ end
 let tg_ron_ohm = 0.01/itg
 echo "tg_ron_ohm = $&tg_ron_ohm"
 
-* OUTPUT COMMON MODE AT THE FIRST DECISION
+* OUTPUT COMMON MODE AT THE CLOCK THAT TAKES RST
 let cm_error = abs((v(xcol.outp) + v(xcol.outn))/2 - v(vcmo))*1e3
 meas tran start_cm_error_mv find cm_error at=185n
 
@@ -72,7 +74,8 @@ let outb = v(xcol.xcmp.outb)
 let decide = 0.5*(outa + outb - abs(outa - outb))
 set wr_singlescale
 set wr_vecnames
-wrdata function_timing.txt clk rst phi2 chop1 chop2 d decide
+let rsts = v(xcol.rsts)
+wrdata function_timing.txt clk rst rsts phi2 chop1 chop2 d decide
 unset wr_singlescale
 unset wr_vecnames
 

@@ -5,11 +5,6 @@
 * PHI1
 XT1P vss phi1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 XT1N vss phi1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-XK1T vss phi1 vss vss sg13_lv_nmos w=2u l=0.13u
-XK1A vdd phi1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XK1B vdd phi1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XK1C vdd phi1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XK1D vdd phi1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xw1 phi1 vss cparasitic c=10f
 
 * PHI1B
@@ -53,10 +48,16 @@ XC2BD vdd phi2b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xw2b phi2b vss cparasitic c=10f
 
 * PHI2D AND PHI2DB
-* phi2d gates the two DAC selects, and phi2db drives only its wire
+* phi2d gates the two DAC selects, and phi2db strobes the comparator
 xd2a dach_b vdd phi2d vdd vss sg13g2_nand2_1
 xd2b dacl_b vdd phi2d vdd vss sg13g2_nand2_1
 xw2d phi2d vss cparasitic c=10f
+XK2T vss phi2db vss vss sg13_lv_nmos w=2u l=0.13u
+XK2A vdd phi2db vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XK2B vdd phi2db vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XK2C vdd phi2db vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XK2D vdd phi2db vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xk2l idle vss phi2db vdd vss sg13g2_nor2_1
 xw2db phi2db vss cparasitic c=10f
 
 * CHOP PHASES
@@ -81,3 +82,16 @@ XQ2F vdd chop2db vdd vdd sg13_lv_pmos w=18u l=0.13u ng=3
 xwq2db chop2db vss cparasitic c=10f
 
 .ends phase_loads
+
+* RESET LOADS OF THE COLUMN
+* The Ci output-plate short, the island clamps and the comparator's reset input, with 10 fF of wire on each.
+.subckt reset_loads rsts rstsb vdd vss
+XRON vss rsts vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+XRCP vss rsts vss vss sg13_lv_nmos w=1u l=0.13u
+XRCN vss rsts vss vss sg13_lv_nmos w=1u l=0.13u
+xrcmp1 idle rsts vss vdd vss sg13g2_nor2_1
+xrcmp2 run rsts vss vdd vss sg13g2_nor2_1
+xwr rsts vss cparasitic c=10f
+XROP vdd rstsb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xwrb rstsb vss cparasitic c=10f
+.ends reset_loads

@@ -72,7 +72,7 @@ xiq2d chop2d chop2db vdd vss sg13g2_inv_4
 vddw vddw 0 pwl(0 0 0.5n {vdd})
 vclkw clkw_s 0 pulse({vdd} 0 1n 100p 100p 7.4n 15n)
 xclkw clkw clkw_s vddw vss sg13g2_inv_1
-xcgw clkw vss w1 w1b w1d w1db w2 w2b w2d w2db wq1 wq2 wq1d wq1db wq2d wq2db wr wrb vddw vss clkgen
+xcgw clkw vss w1 w1b w1d w1db w2 w2b w2d w2db wq1 wq2 wq1d wq1db wq2d wq2db wr wrb wrs wrsb vddw vss clkgen
 xldw w1 w1b w1d w1db w2 w2b w2d w2db wq1 wq2 wq1d wq1db wq2d wq2db wr wrb vddw vss phase_loads
 
 * PRESET

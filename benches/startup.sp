@@ -6,6 +6,8 @@ Dercol startup: the column from a supply ramp with every node discharged, then i
 .param tramp=200n
 .param trise0=500n
 .param trst=496n
+* clkgen takes rst at trise0 and releases the column at the end of that phi1, whose bit is the forced d = 0. en starts
+* the decimator on the next clock, so its first weight goes to that forced bit.
 .param ten_on={trise0 + 10.5n}
 .param ten_off={trise0 + osr*tper + 10.5n}
 
@@ -54,6 +56,8 @@ xical cal cal_s vddb 0 sg13g2_inv_1
 xicalsel calsel calsel_s vddb 0 sg13g2_inv_1
 
 * COLUMN
+* The run starts from zero (uic), and rst rises with the supply, so it sets the reset latch of clkgen, the chop
+* flip-flop and the comparator's output latch before the first clock, and no guesses are needed.
 xcol vpix vrin vcallo vcalhi vrefp vrefn vcmi vcmo iref clk rst cal calsel d db vdd 0 column
 
 * INPUT RECORD
@@ -77,8 +81,8 @@ adecimator [clk_dig rst_dig en_dig d_dig] [dump_dig valid_dig] decimator_rtl
 * halved the function run and moved two adjacent bits and the decoded input by 0.1 mV against trtol 1, but one
 * mismatch sample stopped on a time step too small. That sample runs through at 5.
 set xtrtol=5
-save d db clk rst en vin_set xcol.outp xcol.outn vcmo
-tran 50p 1472n 0 50p uic
+save d clk vin_set xcol.outp xcol.outn vcmo
+tran 50p 1472n 0 250p uic
 
 * OUTPUT COMMON MODE AT THE FIRST CONVERSION
 let cm_error = abs((v(xcol.outp) + v(xcol.outn))/2 - v(vcmo))*1e3

@@ -22,7 +22,7 @@ xirstb rstb rst vdd vss sg13g2_inv_1
 
 * PHASES
 * The integrator's own switch cells load these phases beside the column's phase loads.
-xclk clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db phir phirb vdd vss clkgen   ; clkgen ports
+xclk clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db phir phirb rsts rstsb vdd vss clkgen
 xloads phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db phir phirb vdd vss phase_loads
 
 * INTEGRATOR

@@ -16,6 +16,8 @@ def figures(folder, stem, osr, start, vdd):
     bits = bitstream.sample_bits(columns, osr, start, vdd)
     records = parabolic.read_words(folder / "decimator_word.txt", osr)
     word, rtl_bits = records[0]
+    if bits[0] or rtl_bits[0]:
+        raise ValueError("the first bit is not the forced 0 of the cycle in which rsts is released")
     vin_rtl = parabolic.word_to_volts(word, osr)
     vin_python = parabolic.decode(bits, osr)
     return {

@@ -50,7 +50,13 @@ def parse_bits(text):
 
 
 def decimate(bits, osr):
-    """The decimated word D = sum h[n] b[n], where b[n] is the bit used by the n-th enabled clock."""
+    """The decimated word D = sum h[n] b[n], where b[n] is the bit used by the n-th enabled clock.
+
+    b[0] is the forced 0 of the cycle in which rsts is released, and b[1] the first decision. That step starts the
+    recurrence v[n+1] = v[n] + u - VREF y[n] from the reset state v[0] = 0, so its weight h[0] is spent on it. The
+    decode then misses u by (OSR v[OSR] - sum (OSR - 2m) v[m]) / S over the states alone. Weighting the decisions
+    from h[0] instead adds OSR (u + VREF) / S, a gain error of OSR/S and an offset of OSR VREF/S.
+    """
     bits = check_bits(bits, osr)
     return sum(int(h) for h, bit in zip(weights(osr), bits) if bit)
 

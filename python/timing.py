@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-NAMES = ["time", "clk", "rst", "phi2", "chop1", "chop2", "d", "decide"]
+NAMES = ["time", "clk", "rst", "rsts", "phi2", "chop1", "chop2", "d", "decide"]
 
 
 def bare_name(name):
@@ -84,6 +84,7 @@ def margins(waves, vdd, least_cycles=1, path="timing record"):
         return crossings(time, waves[name], threshold, rising)
 
     # CYCLES AFTER RESET
+    # The first clk rise after rst falls takes it, and clkgen releases the column (rsts) at the end of that phi1.
     released = release(waves, vdd)
     rises = edges("clk", rising=True)
     rises = rises[rises > released]
@@ -100,14 +101,30 @@ def margins(waves, vdd, least_cycles=1, path="timing record"):
     chop_rises = {name: edges(name, rising=True) for name in ("chop1", "chop2")}
     d_edges = np.sort(np.concatenate([edges("d", rising=True), edges("d", rising=False)]))
 
-    # The flip-flop is cleared to chop1, so chop1 must be the phase that falls in the first cycle.
-    first = np.searchsorted(time, rises[0])
-    if waves["chop1"][first] < threshold or waves["chop2"][first] > threshold:
-        raise ValueError(f"{path}: chop1 is not the phase asserted at the first clock after rst")
+    # RELEASE CYCLE
+    # rsts falls between the clk fall and phi2, the flip-flop stays clear, so chop1 holds through the first phi2,
+    # and d stays at the forced 0 until the comparator's first decision in the next cycle.
+    take, first = rises[0], rises[1]
+    where = f"the release cycle (clk rise at {1e9 * take:.3f} ns)"
+    inside = (time >= take) & (time <= first)
+    if waves["rsts"][np.searchsorted(time, take)] < threshold:
+        raise ValueError(f"{path}: rsts is not asserted at the clk rise that takes rst")
+    rsts_falls = between(edges("rsts", rising=False), take, first)
+    release_fall = between(falls, take, first)
+    release_phi2 = between(phi2_rises, take, first)
+    if len(rsts_falls) != 1 or len(release_fall) == 0 or len(release_phi2) == 0:
+        raise ValueError(f"{path}: {where} needs one rsts fall, a clk fall and a phi2 rise")
+    if not release_fall[0] < rsts_falls[0] < release_phi2[0]:
+        raise ValueError(f"{path}: rsts falls at {1e9 * rsts_falls[0]:.3f} ns, outside the gap before phi2")
+    if np.min(waves["chop1"][inside]) < threshold or np.max(waves["chop2"][inside]) > threshold:
+        raise ValueError(f"{path}: chop1 does not hold through {where}")
+    if np.max(waves["d"][inside]) > threshold:
+        raise ValueError(f"{path}: d is not held at 0 through {where}")
 
     # MARGINS A CYCLE
+    # The flip-flop toggles from the cycle after the release, chop1 to chop2 first.
     to_swap, to_phi2, to_fall = [], [], []
-    for number, (rise, next_rise) in enumerate(zip(rises[:-1], rises[1:]), 1):
+    for number, (rise, next_rise) in enumerate(zip(rises[1:-1], rises[2:]), 1):
         where = f"cycle {number} (clk rise at {1e9 * rise:.3f} ns)"
 
         def first_edge(found, what):
@@ -134,10 +151,11 @@ def margins(waves, vdd, least_cycles=1, path="timing record"):
             to_fall.append(fall - settled[-1])
 
     if not to_fall:
-        raise ValueError(f"{path}: d never changes in the {len(rises) - 1} cycles after rst")
+        raise ValueError(f"{path}: d never changes in the {len(rises) - 2} cycles after the release")
     return {
         "decision_to_swap_ns": 1e9 * min(to_swap),
         "swap_to_phi2_ns": 1e9 * min(to_phi2),
         "d_to_fall_ns": 1e9 * min(to_fall),
+        "release_to_phi2_ns": 1e9 * (release_phi2[0] - rsts_falls[0]),
         "timing_cycles": len(rises) - 1,
     }

@@ -42,10 +42,11 @@ XC2P b crossedb c vdd sg13_lv_pmos w=18u l=0.13u ng=3
 
 * CELLS
 * The core's phi1 pins drive only the CMFB refresh switches, and they take the late refresh phase phir.
-xclk clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db phir phirb vdd vss clkgen
+* The comparator is strobed where phi2d ends, once the integrator holds, which leaves the chop swap more of phi1.
+xclk clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db phir phirb rsts rstsb vdd vss clkgen
 xbias iref vbn vbnc vbp vbpc vdd vss bias
 xcore vgp vgn inp inn outp outn fbp fbn stp stn sbp sbn phir phirb phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss core
-xcmp fbp fbn phi1 d db vdd vss comparator
+xcmp fbp fbn phi2db rsts d db vdd vss comparator
 
 * CHOPPERS
 xchin vgp vgn inp inn chop1 chop2 vss column_chop_in
@@ -75,7 +76,7 @@ xt2p stp vgp phi2 vss column_topswitch
 xt2n stn vgn phi2 vss column_topswitch
 
 * DAC SELECT ON PHI2D
-* d is set at the start of phi1 and holds through phi2, so the gated selects cannot glitch
+* d changes only after phi2d has fallen and holds through phi2, so the gated selects cannot glitch
 xndh dach_b d phi2d vdd vss sg13g2_nand2_1
 xndl dacl_b db phi2d vdd vss sg13g2_nand2_1
 xidh dach dach_b vdd vss sg13g2_inv_1
@@ -86,11 +87,11 @@ xtdnh vrefn sbn dach dach_b vdd vss column_tgate
 xtdnl vrefp sbn dacl dacl_b vdd vss column_tgate
 
 * RESET
-* Ci loses its differential charge with its output plates shorted, while the islands stay at vcmi
-xirb rstb rst vdd vss sg13g2_inv_1
-XMRP vgp rst vcmi vss sg13_lv_nmos w=1u l=0.13u
-XMRN vgn rst vcmi vss sg13_lv_nmos w=1u l=0.13u
-xtro fbp fbn rst rstb vdd vss column_tgate
+* Ci loses its differential charge with its output plates shorted, while the islands stay at vcmi. The switches take
+* rst as clkgen releases it, in the gap before phi2, so the first phi2 integrates a whole step with d = 0.
+XMRP vgp rsts vcmi vss sg13_lv_nmos w=1u l=0.13u
+XMRN vgn rsts vcmi vss sg13_lv_nmos w=1u l=0.13u
+xtro fbp fbn rsts rstsb vdd vss column_tgate
 
 * WIRE LOADS
 xcw1 sbp vss cparasitic c=3f

@@ -1,8 +1,9 @@
-.subckt comparator inp inn clk outp outn vdd vss
+.subckt comparator inp inn clk rst outp outn vdd vss
 
 * STRONGARM LATCH
-XMtail tail clk vss vss sg13_lv_nmos w=2u l=0.13u   $ 1.33 ns at 1 mV at ss_cold, schematic
-XMinp dp inp tail vss sg13_lv_nmos w=2u l=0.2u ng=2   $ offset sigma 9.8 mV over 30 samples at tt, schematic
+XMtail tail clk foot vss sg13_lv_nmos w=2u l=0.13u   ; decision time at 1 mV within the ss_cold budget
+XMen foot run vss vss sg13_lv_nmos w=4u l=0.13u   ; twice the tail, so the strobe hardly slows
+XMinp dp inp tail vss sg13_lv_nmos w=2u l=0.2u ng=2   ; offset within the 50 mV 3-sigma budget
 XMinn dn inn tail vss sg13_lv_nmos w=2u l=0.2u ng=2
 XMnp outa outb dp vss sg13_lv_nmos w=1u l=0.13u
 XMnn outb outa dn vss sg13_lv_nmos w=1u l=0.13u
@@ -17,12 +18,21 @@ XMrb outb clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMrp dp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMrn dn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
+* RESET RELEASE
+* In the column rst falls while clk is high, and a tail enabled there would start a decision on nothing. rst clears
+* run at once, but run is set again only while clk and rst are both low, so the tail stays off and the output stays
+* at 0 until the next strobe.
+Xidle idle rst clk vdd vss sg13g2_nor2_1
+Xrun run rst force vdd vss sg13g2_nor2_1
+Xforce force idle run vdd vss sg13g2_nor2_1
+
 * SR LATCH
 * Inverters isolate the latch nodes from the NOR latch, whose input capacitance
 * depends on the stored bit and would otherwise favour the last decision.
+* force holds outp at 0 and outn at 1.
 Xbufa seta outa vdd vss sg13g2_inv_1
 Xbufb setb outb vdd vss sg13g2_inv_1
-Xsetp outp setb outn vdd vss sg13g2_nor2_1
-Xsetn outn seta outp vdd vss sg13g2_nor2_1
+Xsetp outp setb outn force vdd vss sg13g2_nor3_1
+Xsetn outn seta run outp vdd vss sg13g2_a21oi_1
 
-.ends
+.ends comparator

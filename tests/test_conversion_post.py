@@ -16,11 +16,11 @@ FUNCTION_START = 20e-9  # the first clk rise after rst falls in the timing recor
 
 
 def modulate(vin, osr):
-    state, bits = 0.0, []
-    for _ in range(osr):
-        bit = 1 if state >= 0 else 0
-        bits.append(bit)
-        state += 0.5 * (vin - parabolic.VREF * (2 * bit - 1))
+    """Bits from the reset state, the forced 0 first."""
+    state, bits = 0.0, [0]
+    for _ in range(osr - 1):
+        state += 0.5 * (vin - parabolic.VREF * (2 * bits[-1] - 1))
+        bits.append(1 if state >= 0 else 0)
     return bits
 
 
@@ -93,6 +93,16 @@ def test_rtl_word_is_the_figure_and_python_stands_beside_it(tmp_path):
     assert figures["vin_mv"] == pytest.approx(220)
     assert figures["error_pct"] == pytest.approx(42.5)
     assert figures["python_error_pct"] < 0.5
+
+
+@pytest.mark.parametrize("stem, start", [("function", FUNCTION_START), ("startup", 500e-9)])
+def test_first_bit_that_is_not_the_forced_0_fails(tmp_path, stem, start):
+    bits = modulate(0.1, 128 if stem == "function" else 64)
+    bits[0] = 1
+    write_run(tmp_path, stem, bits, start, 0.1)
+    code, figures = run(f"{stem}_post.py", tmp_path)
+    assert code != 0
+    assert not figures
 
 
 def test_truncated_run_fails(tmp_path):

@@ -9,14 +9,18 @@ import parabolic
 CASES = Path(__file__).resolve().parent / "cases"
 
 
+def recurrence(vin, steps, vref=parabolic.VREF):
+    """Bits and states of an ideal first-order modulator from the reset state, whose first step is the forced 0."""
+    states, bits = [0.0], [0]
+    for _ in range(steps):
+        states.append(states[-1] + vin - vref * (2 * bits[-1] - 1))
+        bits.append(1 if states[-1] >= 0 else 0)
+    return bits, states
+
+
 def modulate(vin, osr, vref=parabolic.VREF):
-    """Bits of an ideal first-order modulator reset to zero, one for each enabled clock."""
-    state, bits = 0.0, []
-    for _ in range(osr):
-        bit = 1 if state >= 0 else 0
-        bits.append(bit)
-        state += vin - vref * (2 * bit - 1)
-    return bits
+    """Bits of an ideal first-order modulator, one for each enabled clock, the forced 0 first."""
+    return recurrence(vin, osr - 1, vref)[0]
 
 
 # KNOWN WORDS
@@ -109,6 +113,30 @@ def test_garbled_osr_raises():
 def test_modulator_decode_within_one_lsb(osr, vin):
     lsb = 2 * parabolic.VREF / osr  # the step of a plain count over one conversion
     assert abs(parabolic.decode(modulate(vin, osr), osr) - vin) < lsb
+
+
+# FORCED FIRST STEP
+def leftover(states, osr):
+    """What the decode misses over OSR steps that start from states[0]: the end, start and inner states."""
+    inner = sum((osr - 2 * m) * states[m] for m in range(1, osr))
+    return (osr * states[osr] - osr * states[0] - inner) / parabolic.norm(osr)
+
+
+@pytest.mark.parametrize("osr", [8, 64, 128])
+@pytest.mark.parametrize("vin", [-0.19, -0.15, 0.0, 0.01, 0.1357, 0.17])
+def test_forced_step_takes_the_first_weight(osr, vin):
+    bits, states = recurrence(vin, osr + 1)
+    assert bits[0] == 0 and states[0] == 0 and states[1] == pytest.approx(vin + parabolic.VREF)
+
+    # From the reset state only the states' own terms are left, exactly.
+    assert parabolic.decode(bits[:osr], osr) == pytest.approx(vin - leftover(states, osr), abs=1e-12)
+
+    # The decisions alone, weighted from h[0], start from u + VREF and carry OSR (u + VREF) / S more.
+    total = parabolic.norm(osr)
+    inner = sum((osr - 2 * m) * states[m + 1] for m in range(1, osr))
+    start = osr * (vin + parabolic.VREF) / total
+    shifted = vin + start - (osr * states[osr + 1] - inner) / total
+    assert parabolic.decode(bits[1 : osr + 1], osr) == pytest.approx(shifted, abs=1e-12)
 
 
 def test_decode_keeps_the_sign_and_order():

@@ -24,6 +24,7 @@ SWAP = 2.55e-9
 SWAP_GAP = 0.35e-9
 PHI2 = HIGH + 0.42e-9
 SETTLE = 1.52e-9
+RSTS = HIGH + 0.25e-9  # the release, in the gap between the clk fall and phi2
 
 
 def step(points, at, level):
@@ -32,34 +33,48 @@ def step(points, at, level):
     points.append((at + EDGE / 2, level))
 
 
-def waveforms(cycles, decision=None, swap=None, settle=None, skip=()):
-    """Breakpoints of every signal: rst falls at RELEASE, then cycles of clk from the first rise after it.
+def waveforms(cycles, decision=None, swap=None, settle=None, skip=(), release=RSTS):
+    """Breakpoints of every signal: rst falls at RELEASE, the next clk rise takes it, and rsts falls release after
+    that rise. Then come cycles of clk, each with a decision, a chop swap and a phi2.
 
     decision, swap and settle give per-cycle offsets from the clk rise, and skip names (cycle, signal) pairs
-    whose edge is left out of that cycle.
+    whose edge is left out of that cycle. Cycle 0 is the release cycle, whose phi2 is the first integration.
     """
     decision = decision or [DECISION] * cycles
     swap = swap or [SWAP] * cycles
     settle = settle or [SETTLE] * cycles
-    rises = FIRST_RISE + PERIOD * np.arange(cycles + 3)
-    first = int(np.argmax(rises > RELEASE))
-    end = rises[first + cycles] + 1e-9
+    rises = FIRST_RISE + PERIOD * np.arange(cycles + 4)
+    take = int(np.argmax(rises > RELEASE))
+    end = rises[take + cycles + 1] + 1e-9
 
     signals = {name: [(0.0, 0.0)] for name in timing.NAMES[1:]}
     signals["rst"] = [(0.0, VDD)]
+    signals["rsts"] = [(0.0, VDD)]
     signals["decide"] = [(0.0, VDD)]
     signals["chop1"] = [(0.0, VDD)]
     step(signals["rst"], RELEASE, 0.0)
 
     chop = ["chop1", "chop2"]
     bit = 0
-    for index, rise in enumerate(rises[: first + cycles + 1]):
-        cycle = index - first
+    for index, rise in enumerate(rises[: take + cycles + 2]):
+        number = index - take
         step(signals["clk"], rise, VDD)
         step(signals["clk"], rise + HIGH, 0.0)
-        if cycle < 0 or cycle >= cycles:
+        if number == 0:
+            if (0, "rsts") not in skip:
+                step(signals["rsts"], rise + release, 0.0)
+            if (0, "chop") in skip:
+                step(signals["chop1"], rise + SWAP, 0.0)
+                step(signals["chop2"], rise + SWAP + SWAP_GAP, VDD)
+                chop.reverse()
+            if (0, "d") in skip:
+                step(signals["d"], rise + SETTLE, VDD)
+                step(signals["d"], rise + HIGH + 0.6e-9, 0.0)
+            step(signals["phi2"], rise + PHI2, VDD)
+            step(signals["phi2"], rise + PERIOD - 0.3e-9, 0.0)
+        if number < 1 or number > cycles:
             continue
-        number = cycle + 1
+        cycle = number - 1
         if (number, "decide") not in skip:
             step(signals["decide"], rise + decision[cycle], 0.0)
             step(signals["decide"], rise + HIGH + 0.2e-9, VDD)
@@ -85,7 +100,7 @@ def waveforms(cycles, decision=None, swap=None, settle=None, skip=()):
 
 
 def write(path, columns, header=None):
-    names = header or ["time", "clk", "v(rst)", "xcol.phi2", "chop1", "chop2", "d", "decide"]
+    names = header or ["time", "clk", "v(rst)", "rsts", "xcol.phi2", "chop1", "chop2", "d", "decide"]
     rows = np.column_stack([columns[name] for name in timing.NAMES])
     text = " ".join(f"{name:<15}" for name in names) + "\n"
     text += "".join(" ".join(f"{value:.8e}" for value in row) + "\n" for row in rows)
@@ -103,7 +118,8 @@ def test_known_margins(tmp_path):
     assert result["decision_to_swap_ns"] == pytest.approx(1.25, abs=0.002)
     assert result["swap_to_phi2_ns"] == pytest.approx(7.92 - 2.90, abs=0.002)
     assert result["d_to_fall_ns"] == pytest.approx(7.5 - 1.52, abs=0.002)
-    assert result["timing_cycles"] == 6
+    assert result["release_to_phi2_ns"] == pytest.approx(0.17, abs=0.002)
+    assert result["timing_cycles"] == 7
 
 
 def test_committed_case_reads_the_same():
@@ -111,12 +127,12 @@ def test_committed_case_reads_the_same():
     assert result["decision_to_swap_ns"] == pytest.approx(1.25, abs=0.002)
     assert result["swap_to_phi2_ns"] == pytest.approx(5.02, abs=0.002)
     assert result["d_to_fall_ns"] == pytest.approx(5.98, abs=0.002)
-    assert result["timing_cycles"] == 6
+    assert result["timing_cycles"] == 7
 
 
 def test_columns_are_found_by_name(tmp_path):
     columns = waveforms(4)
-    names = ["time", "decide", "d", "chop2", "chop1", "phi2", "rst", "clk"]
+    names = ["time", "decide", "d", "chop2", "chop1", "phi2", "rsts", "rst", "clk"]
     rows = np.column_stack([columns[name] for name in names])
     text = " ".join(names) + "\n" + "".join(" ".join(f"{v:.8e}" for v in row) + "\n" for row in rows)
     (tmp_path / "function_timing.txt").write_text(text)
@@ -179,6 +195,29 @@ def test_inverted_signal_changes_the_answer_or_fails(tmp_path, name):
     assert any(abs(result[key] - nominal[key]) > 0.1 for key in ("decision_to_swap_ns", "swap_to_phi2_ns"))
 
 
+# RELEASE CYCLE
+@pytest.mark.parametrize("release", [HIGH - 0.5e-9, PHI2 + 0.2e-9])
+def test_release_outside_the_gap_fails(tmp_path, release):
+    with pytest.raises(ValueError, match="outside the gap"):
+        measure(tmp_path, waveforms(5, release=release))
+
+
+def test_late_release_shortens_the_margin(tmp_path):
+    result = measure(tmp_path, waveforms(5, release=PHI2 - 0.05e-9))
+    assert result["release_to_phi2_ns"] == pytest.approx(0.05, abs=0.002)
+
+
+@pytest.mark.parametrize("signal, what", [("chop", "chop1 does not hold"), ("d", "d is not held at 0")])
+def test_release_cycle_that_moves_fails(tmp_path, signal, what):
+    with pytest.raises(ValueError, match=what):
+        measure(tmp_path, waveforms(5, skip={(0, signal)}))
+
+
+def test_rsts_never_released_fails(tmp_path):
+    with pytest.raises(ValueError, match="rsts"):
+        measure(tmp_path, waveforms(5, skip={(0, "rsts")}))
+
+
 def test_missing_swap_fails(tmp_path):
     columns = waveforms(5, skip={(3, "chop")})
     with pytest.raises(ValueError, match="cycle 3 .* no chop"):
@@ -189,7 +228,7 @@ def test_missing_swap_fails(tmp_path):
 @pytest.mark.parametrize("signal, what", [("decide", "decision"), ("phi2", "phi2 rise")])
 def test_missing_edge_names_the_cycle(tmp_path, signal, what):
     columns = waveforms(6, skip={(4, signal)})
-    with pytest.raises(ValueError, match=rf"cycle 4 \(clk rise at 65\.000 ns\) has no .*{what}"):
+    with pytest.raises(ValueError, match=rf"cycle 4 \(clk rise at 80\.000 ns\) has no .*{what}"):
         measure(tmp_path, columns)
 
 
@@ -219,12 +258,12 @@ def test_broken_case_fails(case):
 
 
 def test_too_few_cycles_fail(tmp_path):
-    with pytest.raises(ValueError, match="2 whole clock cycles"):
+    with pytest.raises(ValueError, match="3 whole clock cycles"):
         measure(tmp_path, waveforms(2), least_cycles=5)
 
 
 def test_wrong_column_name_fails(tmp_path):
-    header = ["time", "clk", "rst", "phi1", "chop1", "chop2", "d", "decide"]
+    header = ["time", "clk", "rst", "rsts", "phi1", "chop1", "chop2", "d", "decide"]
     with pytest.raises(ValueError, match="phi2"):
         timing.figures(write(tmp_path / "function_timing.txt", waveforms(3), header), VDD)
 
@@ -241,7 +280,7 @@ def write_function_run(folder, cycles):
     word = parabolic.decimate(bits, 128)
     text = "".join(str(bit) for bit in bits)
     (folder / "decimator_word.txt").write_text(f"word {word}\nbits {text}\n")
-    write(folder / "function_timing.txt", waveforms(cycles))
+    write(folder / "function_timing.txt", waveforms(cycles - 1))
 
 
 def run_post(folder):

@@ -10,9 +10,10 @@ The design follows A. Mahmoodi and D. Joseph, "Optimization of Delta-Sigma ADC f
 CMOS Image Sensors" (Sections II and III), with the departures listed in the datasheet. The OTA is chopped at half the
 clock rate, because the parabolic filter passes its flicker noise with unit gain. An input chopper sits between the
 summing islands (vgp, vgn) and the OTA inputs, and an output chopper between the OTA outputs and the Ci output plates
-(fbp, fbn), which the comparator reads. Both swap in phi1, after the comparator has latched and at least 3 ns before
-phi2, and the input chopper opens and closes first, so that the OTA inputs leave their islands before the output
-switches disturb the loop. The CMFB refreshes its capacitors only after the input chopper has opened. The core (OTA, boosters, CMFB, Cs and Ci) is drawn by layout/core.py, and the column's benches simulate its
+(fbp, fbn), which the comparator reads. The comparator is strobed where phi2 ends, and both choppers swap in phi1,
+after its decision and at least 4 ns before phi2. The input chopper opens and closes first, so that the OTA inputs
+leave their islands before the output switches disturb the loop. The CMFB refreshes its capacitors only once the swap
+has finished. The core (OTA, boosters, CMFB, Cs and Ci) is drawn by layout/core.py, and the column's benches simulate its
 extracted netlist.
 
 ```
@@ -143,8 +144,9 @@ then stays within about +-0.28 V, inside the +-0.3 V range over which the gain r
 | vcmo | 0.60 V |
 | iref | 10 uA |
 | clk | 66.7 MHz, phi1 (sampling) high, phi2 (integration) low |
-| rst | changed only while clk is low; clears Ci and the chop flip-flop to chop1 |
-| chop1, chop2 | swapped once a cycle in phi1, from the first clk rise after rst |
+| rst | changed only while clk is low; taken at the next clk rise and released as rsts at the end of that phi1 |
+| rsts | from clkgen; clears Ci, holds the chop flip-flop at chop1 and the comparator at d = 0 |
+| chop1, chop2 | swapped once a cycle in phi1, from the clock after the release of rsts |
 
 ## Using it
 
