@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
 A second reading of the plan and the specification added case S1. The chopper and the noise method were reviewed
-in a second round (R15 to R19), and a reading of the first column and its runs found cases L1 to L9. Each finding is kept below with its failing case,
+in a second round (R15 to R19), a third round on the drawn core added R20 to R26, and a reading of the first column and its runs found cases L1 to L12. Each finding is kept below with its failing case,
 its severity, the fix now in the design, and the bench, test or run that covers it. Where the covering part is not
 built yet, the entry names the part that will carry it, and signoff/pending lists that part.
 
@@ -248,3 +248,46 @@ built yet, the entry names the part that will carry it, and signoff/pending list
        with it, and the settle and referral benches do the same.
      - clkgen bench (phir in the phi1 family of gap_12_ns, refresh_after_break_ns printed); agreement and snr
        commands through the fitted leakage; doc/failures.md
+   * - R20
+     - At ss, 1.08 V and -20 C the swap started 3.96 ns after the clk rise and the OTA was still recovering from it
+       when phi2 opened.
+     - serious
+     - The comparator is strobed where phi2 ends (phi2db), and the chop flip-flop's clock follows phi1 by two delay
+       cells instead of three, so the swap ends at least 4 ns before phi2 at every corner.
+     - function bench, row chop_before_phi2 (4 ns) at every corner and input; clkgen bench, swap_before_phi2_ns
+   * - R21
+     - The output budget left out the output chopper, so the integrating step settled too slowly.
+     - serious
+     - The settle bench steps the core through the column's real output chopper after a swap, and prints the time
+       constant of its linear settling. The faster integrator that the plan sizes was tried on the present floor
+       plan and not taken in (doc/failures.md), so the settling row stays open.
+     - settle bench, rows settling and settle.tau_ns; signoff/pending
+   * - R22
+     - The release of rst, not the input, set the start state.
+     - serious
+     - clkgen takes rst at a clk rise and releases rsts at the end of that phi1. rsts drives the column's reset
+       switches, sets the comparator to d = 0 and holds the chop flip-flop clear, so the first phi2 integrates the
+       whole first step with d = 0 in chop1 wherever rst falls in clk low.
+     - reset_release bench (two columns released 1 ns apart), row reset_release (0.5 mV)
+   * - R23
+     - The island's parasitic budget could not be met with the switches outside the core.
+     - minor
+     - The budget is 20 fF, 8 fF of it inside the core. The present floor plan puts 14 fF on each island inside the
+       core.
+     - not yet covered; the wiring of the drawn core is measured with the hand-drawn floor plan
+   * - R24
+     - A cut at the transit frequency dropped real switch noise.
+     - minor
+     - Both noise sweeps run to 200 GHz, and only the induced gate noise of each core device stops at its own transit
+       frequency. The post prints the cut and what it drops.
+     - noise bench (cut_ghz, cut_dropped_uv2); tests/test_noise_post.py (known answer of the cut)
+   * - R25
+     - phir did not run under rst.
+     - minor
+     - phir comes from a fixed delay after phi1 rises, outside the chop flip-flop, so it runs under rst too.
+     - clkgen bench (refresh_after_swap_ns)
+   * - R26
+     - The function bench's CPU figure was unproven.
+     - minor
+     - The CI run's CPU time is recorded in the README with its split.
+     - README, section on run times
