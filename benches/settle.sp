@@ -126,7 +126,7 @@ xldnf fbnf vss cparasitic c=15f
 
 .control
 save vdd w2 fbpr fbnr fbpf fbnf outpr outnr outpf outnf xcorer.ncgp xcorer.ncgn xcoref.ncgp xcoref.ncgn
-tran 5p 53.6n 0 5p
+tran 20p 53.6n 0 20p
 
 * WINDOW OF THE SECOND CLOCK
 let th = 0.5*v(vdd)[0]
