@@ -2,12 +2,12 @@ Dercol reset release: two columns whose rst falls 1 ns apart in the same clk-low
 .include spice/column.spice
 .param vin=0.17
 .param tper=15n
-* clk falls at 177.5 ns and phi2 follows 0.8 to 1.6 ns later. rst falls 0.5 ns after the clk fall in the first
-* column and 1.5 ns after it in the second, so the two releases straddle the rise of phi2 at most corners, and
-* clkgen takes both at the clk rise trise0.
-.param trise0=185n
-.param trst=178n
-.param tlate=179n
+* clk falls 7.5 ns before trise0 and phi2 follows 0.8 to 1.6 ns later. rst falls 0.5 ns after the clk fall in the
+* first column and 1.5 ns after it in the second, so the two releases straddle the rise of phi2 at most corners, and
+* clkgen takes both at the clk rise trise0. The columns start alike, so their output common mode need not settle.
+.param trise0=65n
+.param trst={trise0 - 7n}
+.param tlate={trst + 1n}
 .param cycles=16
 
 .include benches/column_bench.inc
@@ -41,7 +41,7 @@ xirst_late rst_late rst_late_s vddb 0 sg13g2_inv_1
 .csparam stop_time={trise0 + cycles*tper + 1n}
 
 .control
-save vdd clk rst rst_late d d_late xcol.rsts xlate.rsts xcol.phi2 xcol.fbp xcol.fbn xlate.fbp xlate.fbn
+save vdd d d_late xcol.rsts xlate.rsts xcol.phi2 xcol.fbp xcol.fbn xlate.fbp xlate.fbn
 tran 50p $&stop_time 0 250p
 let th = 0.5*v(vdd)[0]
 

@@ -50,11 +50,25 @@ of the named bench.
   phases to 0.18 ns at ff_hot against 0.2 ns. The sg13g2_inv_4 drivers stay, and the lead delay cell is a
   sg13g2_dlygate4sd2_1 (0.24 ns at ff_hot).
 
+- **clkgen operating point after the longer delay lines.** The clkgen bench's operating point failed at ss_cold (gmin
+  and source stepping, NaN at clk) once the skew and refresh delay lines grew. Every delay-line node and the new latches
+  now get guesses in clkgen.sp, column_bench.inc, reset_release.sp and the model's hold run.
+- **Output-chopper drivers at inv_4.** They shortened the swap but cut the input chopper's lead to 59 ps at ff_hot. The
+  drivers stay inv_2, and the time comes from a shorter delay before the chop flip-flop (sd3 and sd1 for three sd3).
+- **rst taken by a latch in phi1.** It saved 20 transistors but could release in the same clk-low half when rst fell
+  within a gate delay of the clk fall. rst is taken by a flip-flop at the clk rise.
+- **Window at ss_cold.** With the earlier swap the window read 6.77 ns at ss_cold against 6.8 to 7.2 ns. The skew line
+  is now two sd2, an sd1 and two inverters in place of sd3 and sd1, which gives 6.88 to 7.14 ns over the corners.
+
 ## Comparator
 
 - **Hysteresis from the SR latch.** The comparator bench gave 15.5 mV of hysteresis, because the input capacitance of
   the NAND SR latch depends on the stored bit and loads the two latch nodes unequally. Inverters now isolate the latch
   nodes and the SR latch is made of NOR gates, and the hysteresis is below the bench's 0.05 mV search step.
+
+- **Comparator tail gated by rst alone.** rsts falls while the strobe is high, so the comparator would start a decision
+  at the release and put a decision taken on nothing on d for the first phi2. A NOR latch that rst clears, and that is
+  set again only while the strobe and rst are both low, keeps the tail off until the next strobe.
 
 ## Decimator in the transistor run
 
@@ -261,6 +275,12 @@ the drawn core extracted.
   -0.08 V and -3.2 mV at +0.17 V with d = 1, +24.5 mV at +0.12 V with d = 0, tt), and that bit is a decision on a
   zero state. In the earlier runs the three conversions happened to hold the same bit, which is why the model's
   start-state line met them. The row stays in signoff/pending.
+
+- **Column runs slower with the reset synchroniser.** The new clkgen and comparator cells add about 100 transistors
+  (clkgen 202 to 286, comparator 23 to 40), which raises the cost of each solver step by about 25%. A 250 ps step bound
+  in the function and startup decks takes back about 15% (9.46 to 8.05 CPU-minutes at tt and 0.17 V, the decoded input
+  0.23 mV apart), so one function run costs about 18% more than before. trtol 7 would save 12% more but has already
+  stopped one mismatch sample, so it is not used. The CI time stays over its aim (README, run times).
 
 ## Faster integrator on the present floor plan
 
