@@ -24,10 +24,10 @@ bottom-plate copies, and a StrongARM latch with an SR latch makes the bit.
 | vcmo | in | OTA output common mode, 0.60 V |
 | iref | in | bias current, 10 uA into the pin |
 | clk | in | 66.7 MHz modulator clock; high is phi1 (sampling), low is phi2 (integration) |
-| rst | in | clears the integrator, held for at least two clocks before a conversion |
+| rst | in | clears the integrator, held for at least two clocks before a conversion and changed only while clk is low |
 | cal | in | selects a calibration level instead of vpix |
 | calsel | in | with cal, selects vcalhi (high) or vcallo (low) |
-| d, db | out | the bit and its complement, valid from the strobe at the start of phi1 through phi2 |
+| d, db | out | the bit and its complement, valid from the strobe where phi2 ends through the next phi2 |
 | vdd, vss | supply | 1.2 V |
 
 The decimator has one coefficient generator and eight column accumulators (rtl/decimator.sv).
@@ -36,7 +36,7 @@ The decimator has one coefficient generator and eight column accumulators (rtl/d
 |---|---|---|
 | clk | in | modulator clock, gated inside by en through sg13g2_lgcp_1 |
 | rst | in | asynchronous; loads the generator with OSR and 0 and clears the accumulators |
-| en | in | high for exactly OSR clocks from the first clock after rst |
+| en | in | high for exactly OSR clocks from the clock after the phi1 in which the column leaves reset |
 | d[7:0] | in | the columns' bits, registered on the falling edge of clk |
 | word[7:0] | out | 28-bit words, loaded at dump |
 | dump | out | high during the last enabled clock |
@@ -44,8 +44,10 @@ The decimator has one coefficient generator and eight column accumulators (rtl/d
 ## Conversion
 
 A conversion starts with rst for at least two clocks in the blanking, which shorts the OTA outputs and holds its
-inputs at vcmi. After rst falls, en is raised between a falling and a rising clock edge and held for exactly OSR
-clocks. The n-th enabled clock adds h[n] = OSR + n (OSR - 1) - n^2 to the word when the bit registered at the falling
+inputs at vcmi. The column takes the fall of rst at the next clk rise and leaves reset at the end of that phi1, with
+d held at 0, so the first phi2 integrates a whole step with d = 0 in the straight chop phase whenever rst fell. en is
+raised in the clk-low half after that phi1 and held for exactly OSR clocks. Its first enabled clock adds the forced
+0 with the weight h[0], because that step is the first of the conversion from the reset state. The n-th enabled clock adds h[n] = OSR + n (OSR - 1) - n^2 to the word when the bit registered at the falling
 edge before it is one. The word D is loaded at dump, in the last enabled clock, and the input is
 
     vin = 0.22 V (2 D / S - 1),  S = OSR (OSR + 1) (OSR + 2) / 6.
@@ -121,12 +123,12 @@ CMOS Image Sensors". It departs from it as follows.
 - The coefficient generator is loaded by rst as well as by its zero detect, so it cannot run free against a row of
   1333.3 clocks.
 - The OTA is chopped at half the clock rate, because the parabolic filter passes its flicker noise with unit gain.
-  The chop swap lands in phi1 after the comparator has latched, and the CMFB shares its refresh capacitors with the
+  The comparator is strobed where phi2 ends, the chop swap lands in phi1 after its decision, and the CMFB shares its refresh capacitors with the
   outputs in phi2, so that nothing pulls the outputs just before a swap. The input chopper opens before the output
   chopper, so the OTA inputs leave their islands before the output switches kick the loop. clkgen therefore has
   delayed copies of the chop phases (chop1d, chop1db, chop2d, chop2db) for the output chopper in place of the
-  plain complements, and a late refresh phase (phir, phirb) that starts the CMFB's refresh only once the input
-  chopper has opened. The column drives the core's phi1 pins, which reach only the refresh switches, with phir.
+  plain complements, and a late refresh phase (phir, phirb) that starts the CMFB's refresh only once the swap has
+  finished. The column drives the core's phi1 pins, which reach only the refresh switches, with phir.
 
 ## Limits and open items
 
