@@ -4,24 +4,9 @@ Dercol integrator settling on the largest step of each sign, after a chop swap
 .param state=0.07
 
 * SUPPLY AND REFERENCES
-* Every reference is a bench buffer behind 50 ohm and 2 pF.
 vdd vdd 0 {vdd}
 vss vss 0 0
-vcmo_s vcmo_s 0 0.6
-rcmo vcmo_s vcmo 50
-ccmo vcmo 0 2p
-vcmi_s vcmi_s 0 0.25
-rcmi vcmi_s vcmi 50
-ccmi vcmi 0 2p
-vrin_s vrin_s 0 0.6
-rrin vrin_s vrin 50
-crin vrin 0 2p
-vrefp_s vrefp_s 0 0.71
-rrefp vrefp_s vrefp 50
-crefp vrefp 0 2p
-vrefn_s vrefn_s 0 0.49
-rrefn vrefn_s vrefn 50
-crefn vrefn 0 2p
+.include benches/references.inc
 
 * PIXEL BUS
 * Full-scale inputs through the bus source impedance, vin = +0.2 V for the rising step and -0.2 V for the falling one.

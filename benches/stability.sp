@@ -1,26 +1,11 @@
 Dercol loop stability of the integrator, CMFB and boosters
 
 * SUPPLY AND REFERENCES
-* Every reference is a bench buffer behind 50 ohm and 2 pF.
 vdd vdd 0 {vdd}
 vss vss 0 0
 vhi hi 0 {vdd}
 vlo lo 0 0
-vcmo_s vcmo_s 0 0.6
-rcmo vcmo_s vcmo 50
-ccmo vcmo 0 2p
-vcmi_s vcmi_s 0 0.25
-rcmi vcmi_s vcmi 50
-ccmi vcmi 0 2p
-vrin_s vrin_s 0 0.6
-rrin vrin_s vrin 50
-crin vrin 0 2p
-vrefp_s vrefp_s 0 0.71
-rrefp vrefp_s vrefp 50
-crefp vrefp 0 2p
-vrefn_s vrefn_s 0 0.49
-rrefn vrefn_s vrefn 50
-crefn vrefn 0 2p
+.include benches/references.inc
 
 .include benches/sampler.inc
 
