@@ -31,13 +31,15 @@ egp vgp 0 value={v(vcmi)+0.5e-4*v(servo)}
 egn vgn 0 value={v(vcmi)-0.5e-4*v(servo)}
 
 * COMMON-MODE SERVO
-* The switched-capacitor CMFB holds cmc by charge, which a DC solution cannot see, so cmc is given the steady state of that loop.
-ecm xcore.cmc 0 value={v(vbn)+0.5*(v(outp)+v(outn))-v(vcmo)}
+* The switched-capacitor CMFB holds cmc by charge, which a DC solution cannot see, so cmc is given the steady state of that
+* loop, within the supplies. Above vdd it would turn on the refresh switches and pull vbn up with it.
+ecm xcore.cmc 0 value={max(0, min(v(vdd), v(vbn)+0.5*(v(outp)+v(outn))-v(vcmo)))}
 
 * START POINT
 * Guesses near the working point help the first operating point.
-.nodeset v(outp)=0.6 v(outn)=0.6 v(xcore.nfp)=0.24 v(xcore.nfn)=0.24 v(xcore.pfp)=1.05 v(xcore.pfn)=1.05
-.nodeset v(xcore.ncgp)=0.64 v(xcore.ncgn)=0.64 v(xcore.pcgp)=0.57 v(xcore.pcgn)=0.57
+.nodeset v(outp)=0.6 v(outn)=0.6 v(xcore.nfp)=0.24 v(xcore.nfn)=0.24 v(xcore.pfp)=0.98 v(xcore.pfn)=0.98
+.nodeset v(xcore.ncgp)=0.7 v(xcore.ncgn)=0.7 v(xcore.pcgp)=0.42 v(xcore.pcgn)=0.42
+.nodeset v(vbn)=0.4 v(vbnc)=0.62 v(vbp)=0.7 v(vbpc)=0.5
 
 .control
 save outp outn servo

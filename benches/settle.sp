@@ -27,6 +27,8 @@ vp1d p1draw 0 pwl(0 0 5.2n 0 5.3n {vdd})
 * as in the column
 vpr prraw 0 pwl(0 0 1.0n 0 1.1n {vdd} 2.2n {vdd} 2.3n 0 5.0n 0 5.1n {vdd})
 vp2 p2raw 0 pwl(0 {vdd} 5.5n {vdd} 5.6n 0)
+* the core's phi2 pins refresh the CMFB's Cr under rst as well, so that phir shares a refreshed Cr
+vpc pcraw 0 pwl(0 0 1.0n 0 1.1n {vdd} 5.5n {vdd} 5.6n 0)
 vp2d p2draw 0 pwl(0 {vdd} 5.7n {vdd} 5.8n 0)
 vq1 q1raw 0 pwl(0 0 2.0n 0 2.1n {vdd})
 vq2 q2raw 0 pwl(0 {vdd} 2.3n {vdd} 2.4n 0)
@@ -40,6 +42,8 @@ xip1d phi1d p1draw vdd vss sg13g2_inv_4
 xip1db phi1db phi1d vdd vss sg13g2_inv_4
 xip2 phi2 p2raw vdd vss sg13g2_inv_4
 xip2b phi2b phi2 vdd vss sg13g2_inv_4
+xipc phic pcraw vdd vss sg13g2_inv_4
+xipcb phicb phic vdd vss sg13g2_inv_4
 xip2d phi2d p2draw vdd vss sg13g2_inv_4
 xip2db phi2db phi2d vdd vss sg13g2_inv_4
 * the output chopper follows the input chopper by one and two stages, as in clkgen
@@ -78,7 +82,7 @@ XMCP cmc rstb scm vdd sg13_lv_pmos w=2u l=0.13u
 * RISING STEP, vin = +0.2 V AND d = 0
 xbiasr irefr vbnr vbncr vbpr vbpcr vdd vss bias
 irefr vdd irefr 10u
-xcorer vgpr vgnr inpr innr outpr outnr fbpr fbnr stpr stnr sbpr sbnr phir phirb phi2 phi2b vcmo vbnr vbncr vbpr vbpcr vdd vss core
+xcorer vgpr vgnr inpr innr outpr outnr fbpr fbnr stpr stnr sbpr sbnr phir phirb phic phicb vcmo vbnr vbncr vbpr vbpcr vdd vss core
 xchinr vgpr vgnr inpr innr chop1 chop2 vss column_chop_in
 xchoutr outpr outnr fbpr fbnr chop1d chop1db chop2d chop2db vdd vss column_chop_out
 xsmpr stpr stnr sbpr sbnr vgpr vgnr pixr vrin vrefn vrefp vcmi phi1 phi1d phi1db phi2 phi2d phi2db vdd vss sampler
@@ -89,7 +93,7 @@ xldnr fbnr vss cparasitic c=15f
 * FALLING STEP, vin = -0.2 V AND d = 1
 xbiasf ireff vbnf vbncf vbpf vbpcf vdd vss bias
 ireff vdd ireff 10u
-xcoref vgpf vgnf inpf innf outpf outnf fbpf fbnf stpf stnf sbpf sbnf phir phirb phi2 phi2b vcmo vbnf vbncf vbpf vbpcf vdd vss core
+xcoref vgpf vgnf inpf innf outpf outnf fbpf fbnf stpf stnf sbpf sbnf phir phirb phic phicb vcmo vbnf vbncf vbpf vbpcf vdd vss core
 xchinf vgpf vgnf inpf innf chop1 chop2 vss column_chop_in
 xchoutf outpf outnf fbpf fbnf chop1d chop1db chop2d chop2db vdd vss column_chop_out
 xsmpf stpf stnf sbpf sbnf vgpf vgnf pixf vrin vrefp vrefn vcmi phi1 phi1d phi1db phi2 phi2d phi2db vdd vss sampler

@@ -85,7 +85,8 @@ vbkn2 outn2 chn2 dc 0 ac -1
 ibkp2 0 chp2 dc 0 ac 0
 ibkn2 0 chn2 dc 0 ac 0
 
-* HOLDING PHASE LOOP
+* HOLDING PHASE LOOP IN PHIR
+* Cr joins the outputs.
 xbias1 iref1 vbn1 vbnc1 vbp1 vbpc1 vdd vss bias
 iref1 vdd iref1 10u
 xcore1 vgp1 vgn1 inp1 inn1 outp1 outn1 fbp1 fbn1 stp1 stn1 sbp1 sbn1 hi lo lo hi vcmo vbn1 vbnc1 vbp1 vbpc1 vdd vss core
@@ -99,6 +100,22 @@ vbkp1 outp1 chp1 dc 0 ac 1
 vbkn1 outn1 chn1 dc 0 ac -1
 ibkp1 0 chp1 dc 0 ac 0
 ibkn1 0 chn1 dc 0 ac 0
+
+* HOLDING PHASE LOOP BEFORE PHIR
+* From the swap to phir, Cr is away from the outputs, as in phi2, so the core's CMFB pins take the phi2 state.
+xbias11 iref11 vbn11 vbnc11 vbp11 vbpc11 vdd vss bias
+iref11 vdd iref11 10u
+xcore11 vgp11 vgn11 inp11 inn11 outp11 outn11 fbp11 fbn11 stp11 stn11 sbp11 sbn11 lo hi hi lo vcmo vbn11 vbnc11 vbp11 vbpc11 vdd vss core
+xsmp11 stp11 stn11 sbp11 sbn11 vgp11 vgn11 vrin vrin vrefp vrefn vcmi hi hi lo lo lo hi vdd vss sampler
+xsrv11 vgp11 vgn11 outp11 outn11 xcore11.cmc vcmi vcmo vbn11 servo
+xchin11 vgp11 vgn11 inp11 inn11 hi lo vss column_chop_in
+xchout11 chp11 chn11 fbp11 fbn11 hi lo lo hi vdd vss column_chop_out
+xldp11 fbp11 vss cparasitic c=15f
+xldn11 fbn11 vss cparasitic c=15f
+vbkp11 outp11 chp11 dc 0 ac 1
+vbkn11 outn11 chn11 dc 0 ac -1
+ibkp11 0 chp11 dc 0 ac 0
+ibkn11 0 chn11 dc 0 ac 0
 
 * CMFB LOOP, PHI1 STATE
 xbias3 iref3 vbn3 vbnc3 vbp3 vbpc3 vdd vss bias
@@ -223,22 +240,24 @@ ifn10 0 xopen10.pfn dc 0 ac 0
 
 * START POINT
 * Guesses near the working point help the operating point of eight loops at once.
-.nodeset v(outp2)=0.6 v(outn2)=0.6 v(xcore2.nfp)=0.24 v(xcore2.nfn)=0.24 v(xcore2.pfp)=1.05 v(xcore2.pfn)=1.05 v(xcore2.ncgp)=0.64 v(xcore2.ncgn)=0.64 v(xcore2.pcgp)=0.57 v(xcore2.pcgn)=0.57
-.nodeset v(outp1)=0.6 v(outn1)=0.6 v(xcore1.nfp)=0.24 v(xcore1.nfn)=0.24 v(xcore1.pfp)=1.05 v(xcore1.pfn)=1.05 v(xcore1.ncgp)=0.64 v(xcore1.ncgn)=0.64 v(xcore1.pcgp)=0.57 v(xcore1.pcgn)=0.57
-.nodeset v(outp3)=0.6 v(outn3)=0.6 v(xopen3.nfp)=0.24 v(xopen3.nfn)=0.24 v(xopen3.pfp)=1.05 v(xopen3.pfn)=1.05 v(ncgp3)=0.64 v(ncgn3)=0.64 v(pcgp3)=0.57 v(pcgn3)=0.57
-.nodeset v(outp4)=0.6 v(outn4)=0.6 v(xopen4.nfp)=0.24 v(xopen4.nfn)=0.24 v(xopen4.pfp)=1.05 v(xopen4.pfn)=1.05 v(ncgp4)=0.64 v(ncgn4)=0.64 v(pcgp4)=0.57 v(pcgn4)=0.57
-.nodeset v(outp5)=0.6 v(outn5)=0.6 v(xopen5.nfp)=0.24 v(xopen5.nfn)=0.24 v(xopen5.pfp)=1.05 v(xopen5.pfn)=1.05 v(ncgp5)=0.64 v(ncgn5)=0.64 v(pcgp5)=0.57 v(pcgn5)=0.57
-.nodeset v(outp6)=0.6 v(outn6)=0.6 v(xopen6.nfp)=0.24 v(xopen6.nfn)=0.24 v(xopen6.pfp)=1.05 v(xopen6.pfn)=1.05 v(ncgp6)=0.64 v(ncgn6)=0.64 v(pcgp6)=0.57 v(pcgn6)=0.57
-.nodeset v(outp7)=0.6 v(outn7)=0.6 v(xopen7.nfp)=0.24 v(xopen7.nfn)=0.24 v(xopen7.pfp)=1.05 v(xopen7.pfn)=1.05 v(ncgp7)=0.64 v(ncgn7)=0.64 v(pcgp7)=0.57 v(pcgn7)=0.57
-.nodeset v(outp9)=0.6 v(outn9)=0.6 v(xopen9.nfp)=0.24 v(xopen9.nfn)=0.24 v(xopen9.pfp)=1.05 v(xopen9.pfn)=1.05 v(ncgp9)=0.64 v(ncgn9)=0.64 v(pcgp9)=0.57 v(pcgn9)=0.57
-.nodeset v(outp10)=0.6 v(outn10)=0.6 v(xopen10.nfp)=0.24 v(xopen10.nfn)=0.24 v(xopen10.pfp)=1.05 v(xopen10.pfn)=1.05 v(ncgp10)=0.64 v(ncgn10)=0.64 v(pcgp10)=0.57 v(pcgn10)=0.57
-.nodeset v(outp8)=0.6 v(outn8)=0.6 v(xopen8.nfp)=0.24 v(xopen8.nfn)=0.24 v(xopen8.pfp)=1.05 v(xopen8.pfn)=1.05 v(ncgp8)=0.64 v(ncgn8)=0.64 v(pcgp8)=0.57 v(pcgn8)=0.57
+.nodeset v(outp2)=0.6 v(outn2)=0.6 v(xcore2.nfp)=0.24 v(xcore2.nfn)=0.24 v(xcore2.pfp)=0.98 v(xcore2.pfn)=0.98 v(xcore2.ncgp)=0.7 v(xcore2.ncgn)=0.7 v(xcore2.pcgp)=0.42 v(xcore2.pcgn)=0.42
+.nodeset v(outp1)=0.6 v(outn1)=0.6 v(xcore1.nfp)=0.24 v(xcore1.nfn)=0.24 v(xcore1.pfp)=0.98 v(xcore1.pfn)=0.98 v(xcore1.ncgp)=0.7 v(xcore1.ncgn)=0.7 v(xcore1.pcgp)=0.42 v(xcore1.pcgn)=0.42
+.nodeset v(outp11)=0.6 v(outn11)=0.6 v(xcore11.nfp)=0.24 v(xcore11.nfn)=0.24 v(xcore11.pfp)=0.98 v(xcore11.pfn)=0.98 v(xcore11.ncgp)=0.7 v(xcore11.ncgn)=0.7 v(xcore11.pcgp)=0.42 v(xcore11.pcgn)=0.42
+.nodeset v(outp3)=0.6 v(outn3)=0.6 v(xopen3.nfp)=0.24 v(xopen3.nfn)=0.24 v(xopen3.pfp)=0.98 v(xopen3.pfn)=0.98 v(ncgp3)=0.64 v(ncgn3)=0.64 v(pcgp3)=0.57 v(pcgn3)=0.57
+.nodeset v(outp4)=0.6 v(outn4)=0.6 v(xopen4.nfp)=0.24 v(xopen4.nfn)=0.24 v(xopen4.pfp)=0.98 v(xopen4.pfn)=0.98 v(ncgp4)=0.64 v(ncgn4)=0.64 v(pcgp4)=0.57 v(pcgn4)=0.57
+.nodeset v(outp5)=0.6 v(outn5)=0.6 v(xopen5.nfp)=0.24 v(xopen5.nfn)=0.24 v(xopen5.pfp)=0.98 v(xopen5.pfn)=0.98 v(ncgp5)=0.64 v(ncgn5)=0.64 v(pcgp5)=0.57 v(pcgn5)=0.57
+.nodeset v(outp6)=0.6 v(outn6)=0.6 v(xopen6.nfp)=0.24 v(xopen6.nfn)=0.24 v(xopen6.pfp)=0.98 v(xopen6.pfn)=0.98 v(ncgp6)=0.64 v(ncgn6)=0.64 v(pcgp6)=0.57 v(pcgn6)=0.57
+.nodeset v(outp7)=0.6 v(outn7)=0.6 v(xopen7.nfp)=0.24 v(xopen7.nfn)=0.24 v(xopen7.pfp)=0.98 v(xopen7.pfn)=0.98 v(ncgp7)=0.64 v(ncgn7)=0.64 v(pcgp7)=0.57 v(pcgn7)=0.57
+.nodeset v(outp9)=0.6 v(outn9)=0.6 v(xopen9.nfp)=0.24 v(xopen9.nfn)=0.24 v(xopen9.pfp)=0.98 v(xopen9.pfn)=0.98 v(ncgp9)=0.64 v(ncgn9)=0.64 v(pcgp9)=0.57 v(pcgn9)=0.57
+.nodeset v(outp10)=0.6 v(outn10)=0.6 v(xopen10.nfp)=0.24 v(xopen10.nfn)=0.24 v(xopen10.pfp)=0.98 v(xopen10.pfn)=0.98 v(ncgp10)=0.64 v(ncgn10)=0.64 v(pcgp10)=0.57 v(pcgn10)=0.57
+.nodeset v(outp8)=0.6 v(outn8)=0.6 v(xopen8.nfp)=0.24 v(xopen8.nfn)=0.24 v(xopen8.pfp)=0.98 v(xopen8.pfn)=0.98 v(ncgp8)=0.64 v(ncgn8)=0.64 v(pcgp8)=0.57 v(pcgn8)=0.57
 
 .control
 * VOLTAGE INJECTION
 ac dec 20 1k 20G
 let tv2 = -v(outp2)/v(chp2)
 let tv1 = -v(outp1)/v(chp1)
+let tv11 = -v(outp11)/v(chp11)
 let tv3 = -v(cmx3)/v(cmo3)
 let tv4 = -v(cmx4)/v(cmo4)
 let tv5 = -v(bncgp5)/v(ncgp5)
@@ -252,6 +271,8 @@ alter @vbkp2[acmag] = 0
 alter @vbkn2[acmag] = 0
 alter @vbkp1[acmag] = 0
 alter @vbkn1[acmag] = 0
+alter @vbkp11[acmag] = 0
+alter @vbkn11[acmag] = 0
 alter @vbk3[acmag] = 0
 alter @vbk4[acmag] = 0
 alter @vbkp5[acmag] = 0
@@ -266,6 +287,8 @@ alter @ibkp2[acmag] = 1
 alter @ibkn2[acmag] = -1
 alter @ibkp1[acmag] = 1
 alter @ibkn1[acmag] = -1
+alter @ibkp11[acmag] = 1
+alter @ibkn11[acmag] = -1
 alter @ibk3[acmag] = 1
 alter @ibk4[acmag] = 1
 alter @ibkp5[acmag] = 1
@@ -281,10 +304,10 @@ ac dec 20 1k 20G
 set iplot = $curplot
 
 * SENSED NODE IMPEDANCES
-foreach source vbkp2 vbkn2 vbkp1 vbkn1 vbk3 vbk4 vbkp5 vbkn5 vbkp6 vbkn6 vbkp7 vbkn7 vbkp8 vbkn8
+foreach source vbkp2 vbkn2 vbkp1 vbkn1 vbkp11 vbkn11 vbk3 vbk4 vbkp5 vbkn5 vbkp6 vbkn6 vbkp7 vbkn7 vbkp8 vbkn8
   alter @$source[acmag] = 0
 end
-foreach source ibkp2 ibkn2 ibkp1 ibkn1 ibk3 ibk4 ibkp5 ibkn5 ibkp6 ibkn6 ibkp7 ibkn7 ibkp8 ibkn8
+foreach source ibkp2 ibkn2 ibkp1 ibkn1 ibkp11 ibkn11 ibk3 ibk4 ibkp5 ibkn5 ibkp6 ibkn6 ibkp7 ibkn7 ibkp8 ibkn8
   alter @$source[acmag] = 0
 end
 alter @ifp9[acmag] = 1
@@ -301,6 +324,7 @@ setplot $iplot
 * Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), with Ti the current into the driving side over the current into the loaded side.
 let ti2 = -i(vbkp2)/(1+i(vbkp2))
 let ti1 = -i(vbkp1)/(1+i(vbkp1))
+let ti11 = -i(vbkp11)/(1+i(vbkp11))
 let ti3 = -i(vbk3)/(1+i(vbk3))
 let ti4 = -i(vbk4)/(1+i(vbk4))
 let ti5 = -i(vbkp5)/(1+i(vbkp5))
@@ -309,6 +333,7 @@ let ti7 = -i(vbkp7)/(1+i(vbkp7))
 let ti8 = -i(vbkp8)/(1+i(vbkp8))
 let t2 = ({$vplot}.tv2*ti2-1)/({$vplot}.tv2+ti2+2)
 let t1 = ({$vplot}.tv1*ti1-1)/({$vplot}.tv1+ti1+2)
+let t11 = ({$vplot}.tv11*ti11-1)/({$vplot}.tv11+ti11+2)
 let t3 = ({$vplot}.tv3*ti3-1)/({$vplot}.tv3+ti3+2)
 let t4 = ({$vplot}.tv4*ti4-1)/({$vplot}.tv4+ti4+2)
 let t5 = ({$vplot}.tv5*ti5-1)/({$vplot}.tv5+ti5+2)
@@ -319,7 +344,7 @@ let t8 = ({$vplot}.tv8*ti8-1)/({$vplot}.tv8+ti8+2)
 * PHASE MARGINS
 * A failed measure leaves the sentinel in place, and its figure is then not printed. The continuous phase can start
 * a turn away at 1 kHz, so each margin is taken modulo 360 degrees.
-foreach k 2 1 3 4 5 6 7 8
+foreach k 2 1 11 3 4 5 6 7 8
   let m$k = mag(t$k)
   let p$k = 180+cph(t$k)*180/pi
   let pm$k = -999
@@ -379,6 +404,9 @@ end
 if pm1 > -999
   echo "pm_phi1_deg = $&pm1"
 end
+if pm11 > -999
+  echo "pm_phi1_early_deg = $&pm11"
+end
 if pm3 > -999
   echo "cm_pm_phi1_deg = $&pm3"
 end
@@ -397,6 +425,6 @@ end
 if pm8 > -999
   echo "boost_p_cm_pm_deg = $&pm8"
 end
-wrdata stability_loops.txt mag(t2) p2 mag(t1) p1 mag(t3) p3 mag(t4) p4 mag(t5) p5 mag(t6) p6 mag(t7) p7 mag(t8) p8
+wrdata stability_loops.txt mag(t2) p2 mag(t1) p1 mag(t3) p3 mag(t4) p4 mag(t5) p5 mag(t6) p6 mag(t7) p7 mag(t8) p8 mag(t11) p11
 .endc
 .end

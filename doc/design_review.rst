@@ -17,11 +17,11 @@ built yet, the entry names the part that will carry it, and signoff/pending list
      - Fix
      - Covered by
    * - R1
-     - Largest integrator step: the input pair steers nearly all of a 50 uA tail to one side, a 45 uA sink leaves the
+     - Largest integrator step: the input pair steers nearly all of the tail to one side, a sink below the tail leaves the
        NMOS cascode with negative current, it cuts off and boost_n rails.
      - serious
-     - Each NMOS sink carries 1.25 times the tail. The chopped OTA has a 50 uA tail and 37.5 uA branches, so each
-       sink carries 62.5 uA.
+     - Each NMOS sink carries 1.25 times the tail. The OTA has a 70 uA tail and 52.5 uA branches, so each sink
+       carries 87.5 uA.
      - settle bench, figure boost_n_swing_mv for both step signs (the extracted core's numbered devices hide the
        cascode current)
    * - R2
@@ -121,10 +121,10 @@ built yet, the entry names the part that will carry it, and signoff/pending list
        transmission gate with about 20 fF in the feedback path at the output, against 94 ps of margin at ss_cold and
        85 C.
      - serious
-     - The settle bench runs with the column's chopper cells and a swap before the step. The OTA has 25% more
-       current and gm (tail 50 uA, sinks 62.5 uA), the boosters 5 uA a side, and the output chopper gates are
-       9u/18u. The settling row is missed on the extracted core (see signoff/pending), and the schematic keeps no
-       25% margin at every corner.
+     - The settle bench runs with the column's chopper cells and a swap before the step. The OTA has a 70 uA tail
+       and a short input pair, the boosters 11 uA a side, the input chopper gates 3u and the output chopper gates
+       12u/24u with each PMOS pair in a well on its OTA output, so that at 0.6 V it has no body effect. The settling
+       row is missed on the extracted core and met on the schematic (both figures in signoff/pending).
      - settle bench, row settling; the figures and the three attempts are in signoff/pending and doc/failures.md
    * - R16
      - With the bits forced, a constant per-cycle model error d grows to about 125 d over 128 cycles, so the 5 mV

@@ -11,77 +11,77 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 # DEVICES
 # name, type, total w and l in um, fingers, drain gate source bulk. Prefixes: boost_n (N.), boost_p (P.), cmfb (C.).
 DEVICES = """
-MT    pmos 50   0.5  10 tail vbp vdd vdd
-M1    pmos 20   0.25 5  nfp inp tail tail
-M2    pmos 20   0.25 5  nfn inn tail tail
-MS1   nmos 9.45 1    3  nfp vbn vss vss
-MS2   nmos 9.45 1    3  nfn vbn vss vss
-MC1   nmos 7.5  1    2  nfp cmc vss vss
-MC2   nmos 7.5  1    2  nfn cmc vss vss
-MN1   nmos 10   0.5  2  outp ncgp nfp vss
-MN2   nmos 10   0.5  2  outn ncgn nfn vss
-MP1   pmos 37.5 0.5  6  pfp vbp vdd vdd
-MP2   pmos 37.5 0.5  6  pfn vbp vdd vdd
-MQ1   pmos 30   0.25 4  outp pcgp pfp vdd
-MQ2   pmos 30   0.25 4  outn pcgn pfn vdd
+MT    pmos 70   0.5  14 tail vbp vdd vdd
+M1    pmos 18   0.13 4  nfp inp tail tail
+M2    pmos 18   0.13 4  nfn inn tail tail
+MS1   nmos 13.6 1    4  nfp vbn vss vss
+MS2   nmos 13.6 1    4  nfn vbn vss vss
+MC1   nmos 10.2 1    2  nfp cmc vss vss
+MC2   nmos 10.2 1    2  nfn cmc vss vss
+MN1   nmos 18   0.75 2  outp ncgp nfp vss
+MN2   nmos 18   0.75 2  outn ncgn nfn vss
+MP1   pmos 58   0.5  8  pfp vbp vdd vdd
+MP2   pmos 58   0.5  8  pfn vbp vdd vdd
+MQ1   pmos 42   0.35 4  outp pcgp pfp vdd
+MQ2   pmos 42   0.35 4  outn pcgn pfn vdd
 N.MR1 pmos 4    0.5  1  n_rtop vbp vdd vdd
 N.MR2 nmos 0.66 0.5  1  n_rtop vbnc n_ref vss
 N.MR3 nmos 0.75 1    1  n_ref vbn vss vss
-N.TP  pmos 5    0.5  1  n_tp vbp vdd vdd
+N.TP  pmos 12   0.5  1  n_tp vbp vdd vdd
 N.IP  pmos 2    0.13 1  n_ap nfp n_tp n_tp
 N.RP  pmos 2    0.13 1  n_bp n_ref n_tp n_tp
-N.DAP nmos 0.5  0.5  1  n_ap n_ap vss vss
-N.DBP nmos 0.5  0.5  1  n_bp n_bp vss vss
-N.OAP nmos 1    0.5  1  n_cp n_ap vss vss
-N.OBP nmos 1    0.5  1  ncgp n_bp vss vss
-N.PCP pmos 3    0.5  1  n_cp n_cp vdd vdd
-N.POP pmos 3    0.5  1  ncgp n_cp vdd vdd
-N.TN  pmos 5    0.5  1  n_tn vbp vdd vdd
+N.DAP nmos 0.5  0.25 1  n_ap n_ap vss vss
+N.DBP nmos 0.5  1    1  n_bp n_bp vss vss
+N.OAP nmos 1    0.25 1  n_cp n_ap vss vss
+N.OBP nmos 1    1    1  ncgp n_bp vss vss
+N.PCP pmos 1.5  0.5  1  n_cp n_cp vdd vdd
+N.POP pmos 1.5  0.5  1  ncgp n_cp vdd vdd
+N.TN  pmos 12   0.5  1  n_tn vbp vdd vdd
 N.IN  pmos 2    0.13 1  n_an nfn n_tn n_tn
 N.RN  pmos 2    0.13 1  n_bn n_ref n_tn n_tn
-N.DAN nmos 0.5  0.5  1  n_an n_an vss vss
-N.DBN nmos 0.5  0.5  1  n_bn n_bn vss vss
-N.OAN nmos 1    0.5  1  n_cn n_an vss vss
-N.OBN nmos 1    0.5  1  ncgn n_bn vss vss
-N.PCN pmos 3    0.5  1  n_cn n_cn vdd vdd
-N.PON pmos 3    0.5  1  ncgn n_cn vdd vdd
+N.DAN nmos 0.5  0.25 1  n_an n_an vss vss
+N.DBN nmos 0.5  1    1  n_bn n_bn vss vss
+N.OAN nmos 1    0.25 1  n_cn n_an vss vss
+N.OBN nmos 1    1    1  ncgn n_bn vss vss
+N.PCN pmos 1.5  0.5  1  n_cn n_cn vdd vdd
+N.PON pmos 1.5  0.5  1  ncgn n_cn vdd vdd
 P.MR1 pmos 2.5  0.5  1  p_ref vbp vdd vdd
 P.MR2 pmos 2    0.25 1  p_rbot vbpc p_ref vdd
 P.MR3 nmos 1.2  1    1  p_rbot vbn vss vss
-P.TP  nmos 1.5  1    1  p_tp vbn vss vss
+P.TP  nmos 3.3  1    1  p_tp vbn vss vss
 P.IP  nmos 1.2  0.13 1  p_ap pfp p_tp vss
 P.RP  nmos 1.2  0.13 1  p_bp p_ref p_tp vss
-P.DAP pmos 1.6  0.5  1  p_ap p_ap vdd vdd
-P.DBP pmos 1.6  0.5  1  p_bp p_bp vdd vdd
-P.OAP pmos 3.2  0.5  1  p_cp p_ap vdd vdd
-P.OBP pmos 3.2  0.5  1  pcgp p_bp vdd vdd
-P.NCP nmos 1    0.5  1  p_cp p_cp vss vss
-P.NOP nmos 1    0.5  1  pcgp p_cp vss vss
-P.TN  nmos 1.5  1    1  p_tn vbn vss vss
+P.DAP pmos 1.6  0.25 1  p_ap p_ap vdd vdd
+P.DBP pmos 0.8  0.5  1  p_bp p_bp vdd vdd
+P.OAP pmos 3.2  0.25 1  p_cp p_ap vdd vdd
+P.OBP pmos 1.6  0.5  1  pcgp p_bp vdd vdd
+P.NCP nmos 0.5  0.5  1  p_cp p_cp vss vss
+P.NOP nmos 0.5  0.5  1  pcgp p_cp vss vss
+P.TN  nmos 3.3  1    1  p_tn vbn vss vss
 P.IN  nmos 1.2  0.13 1  p_an pfn p_tn vss
 P.RN  nmos 1.2  0.13 1  p_bn p_ref p_tn vss
-P.DAN pmos 1.6  0.5  1  p_an p_an vdd vdd
-P.DBN pmos 1.6  0.5  1  p_bn p_bn vdd vdd
-P.OAN pmos 3.2  0.5  1  p_cn p_an vdd vdd
-P.OBN pmos 3.2  0.5  1  pcgn p_bn vdd vdd
-P.NCN nmos 1    0.5  1  p_cn p_cn vss vss
-P.NON nmos 1    0.5  1  pcgn p_cn vss vss
-C.S1N nmos 0.5  0.13 1  rtp phi1 vcmo vss
-C.S1P pmos 1    0.13 1  rtp phi1b vcmo vdd
-C.S2N nmos 0.5  0.13 1  rbp phi1 vbn vss
-C.S2P pmos 1    0.13 1  rbp phi1b vbn vdd
-C.S3N nmos 0.5  0.13 1  rtn phi1 vcmo vss
-C.S3P pmos 1    0.13 1  rtn phi1b vcmo vdd
-C.S4N nmos 0.5  0.13 1  rbn phi1 vbn vss
-C.S4P pmos 1    0.13 1  rbn phi1b vbn vdd
-C.S5N nmos 0.5  0.13 1  rtp phi2 outp vss
-C.S5P pmos 1    0.13 1  rtp phi2b outp vdd
-C.S6N nmos 0.5  0.13 1  rbp phi2 cmc vss
-C.S6P pmos 1    0.13 1  rbp phi2b cmc vdd
-C.S7N nmos 0.5  0.13 1  rtn phi2 outn vss
-C.S7P pmos 1    0.13 1  rtn phi2b outn vdd
-C.S8N nmos 0.5  0.13 1  rbn phi2 cmc vss
-C.S8P pmos 1    0.13 1  rbn phi2b cmc vdd
+P.DAN pmos 1.6  0.25 1  p_an p_an vdd vdd
+P.DBN pmos 0.8  0.5  1  p_bn p_bn vdd vdd
+P.OAN pmos 3.2  0.25 1  p_cn p_an vdd vdd
+P.OBN pmos 1.6  0.5  1  pcgn p_bn vdd vdd
+P.NCN nmos 0.5  0.5  1  p_cn p_cn vss vss
+P.NON nmos 0.5  0.5  1  pcgn p_cn vss vss
+C.S1N nmos 0.5  0.13 1  rtp phi2 vcmo vss
+C.S1P pmos 1    0.13 1  rtp phi2b vcmo vdd
+C.S2N nmos 0.5  0.13 1  rbp phi2 vbn vss
+C.S2P pmos 1    0.13 1  rbp phi2b vbn vdd
+C.S3N nmos 0.5  0.13 1  rtn phi2 vcmo vss
+C.S3P pmos 1    0.13 1  rtn phi2b vcmo vdd
+C.S4N nmos 0.5  0.13 1  rbn phi2 vbn vss
+C.S4P pmos 1    0.13 1  rbn phi2b vbn vdd
+C.S5N nmos 2    0.13 1  rtp phir outp vss
+C.S5P pmos 4    0.13 1  rtp phirb outp vdd
+C.S6N nmos 2    0.13 1  rbp phir cmc vss
+C.S6P pmos 4    0.13 1  rbp phirb cmc vdd
+C.S7N nmos 2    0.13 1  rtn phir outn vss
+C.S7P pmos 4    0.13 1  rtn phirb outn vdd
+C.S8N nmos 2    0.13 1  rbn phir cmc vss
+C.S8P pmos 4    0.13 1  rbn phirb cmc vdd
 """
 
 # CAPACITORS
@@ -89,10 +89,10 @@ C.S8P pmos 1    0.13 1  rbn phi2b cmc vdd
 CAPACITORS = {
     "CSP": (4, "stp", "sbp"), "CSN": (4, "stn", "sbn"),
     "CIP": (4, "vgp", "fbp"), "CIN": (4, "vgn", "fbn"),
-    "N.CCP": (8, "ncgp", "vss"), "N.CCN": (8, "ncgn", "vss"),
-    "P.CCP": (8, "pcgp", "vss"), "P.CCN": (8, "pcgn", "vss"),
-    "C.CCP": (3, "outp", "cmc"), "C.CCN": (3, "outn", "cmc"),
-    "C.CRP": (4, "rtp", "rbp"), "C.CRN": (4, "rtn", "rbn"),
+    "N.CCP": (4, "ncgp", "vss"), "N.CCN": (4, "ncgn", "vss"),
+    "P.CCP": (3, "pcgp", "vss"), "P.CCN": (3, "pcgn", "vss"),
+    "C.CCP": (4, "outp", "cmc"), "C.CCN": (4, "outn", "cmc"),
+    "C.CRP": (2.7, "rtp", "rbp"), "C.CRN": (2.7, "rtn", "rbn"),
     "DUMMY": (4, "vss", "vss"),
 }
 
@@ -103,7 +103,7 @@ LETTERS = {"A": "CIP", "B": "CIN", "C": "CSP", "E": "CSN", "d": "DUMMY"}
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Via1": (19, 0),
           "Metal3": (30, 0), "Via2": (29, 0), "Metal4": (50, 0), "Via3": (49, 0), "Metal5": (67, 0), "Via4": (66, 0),
           "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "Metal3.pin": (30, 2), "Metal3.label": (30, 25)}
-PORTS = "vgp vgn inp inn outp outn fbp fbn stp stn sbp sbn phi1 phi1b phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss".split()
+PORTS = "vgp vgn inp inn outp outn fbp fbn stp stn sbp sbn phir phirb phi2 phi2b vcmo vbn vbnc vbp vbpc vdd vss".split()
 
 PITCH = 1.0  # net tracks, 0.3 wide
 SPINE_GAP = 2.0  # between Metal4 spines that run side by side

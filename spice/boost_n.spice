@@ -8,29 +8,30 @@ XMR3 ref vbn vss vss sg13_lv_nmos w=0.75u l=1u   ; 2.5 uA
 
 * SIDE P
 * The cascode source follows its gate, so the booster inverts from fp to cgp.
-XTP tp vbp vdd vdd sg13_lv_pmos w=5u l=0.5u   ; 5 uA, a faster booster against the settling doublet
+XTP tp vbp vdd vdd sg13_lv_pmos w=12u l=0.5u   ; 11 uA, crossover above the main loop
 XIP ap fp tp tp sg13_lv_pmos w=2u l=0.13u
 XRP bp ref tp tp sg13_lv_pmos w=2u l=0.13u
-XDAP ap ap vss vss sg13_lv_nmos w=0.5u l=0.5u
-XDBP bp bp vss vss sg13_lv_nmos w=0.5u l=0.5u
-XOAP cp ap vss vss sg13_lv_nmos w=1u l=0.5u
-XOBP cgp bp vss vss sg13_lv_nmos w=1u l=0.5u
-XPCP cp cp vdd vdd sg13_lv_pmos w=3u l=0.5u
-XPOP cgp cp vdd vdd sg13_lv_pmos w=3u l=0.5u
+XDAP ap ap vss vss sg13_lv_nmos w=0.5u l=0.25u
+XDBP bp bp vss vss sg13_lv_nmos w=0.5u l=1u   ; long output mirror for the gain at the swing ends
+XOAP cp ap vss vss sg13_lv_nmos w=1u l=0.25u
+XOBP cgp bp vss vss sg13_lv_nmos w=1u l=1u
+XPCP cp cp vdd vdd sg13_lv_pmos w=1.5u l=0.5u
+XPOP cgp cp vdd vdd sg13_lv_pmos w=1.5u l=0.5u
 
 * SIDE N
-XTN tn vbp vdd vdd sg13_lv_pmos w=5u l=0.5u
+XTN tn vbp vdd vdd sg13_lv_pmos w=12u l=0.5u
 XIN an fn tn tn sg13_lv_pmos w=2u l=0.13u
 XRN bn ref tn tn sg13_lv_pmos w=2u l=0.13u
-XDAN an an vss vss sg13_lv_nmos w=0.5u l=0.5u
-XDBN bn bn vss vss sg13_lv_nmos w=0.5u l=0.5u
-XOAN cn an vss vss sg13_lv_nmos w=1u l=0.5u
-XOBN cgn bn vss vss sg13_lv_nmos w=1u l=0.5u
-XPCN cn cn vdd vdd sg13_lv_pmos w=3u l=0.5u
-XPON cgn cn vdd vdd sg13_lv_pmos w=3u l=0.5u
+XDAN an an vss vss sg13_lv_nmos w=0.5u l=0.25u
+XDBN bn bn vss vss sg13_lv_nmos w=0.5u l=1u
+XOAN cn an vss vss sg13_lv_nmos w=1u l=0.25u
+XOBN cgn bn vss vss sg13_lv_nmos w=1u l=1u
+XPCN cn cn vdd vdd sg13_lv_pmos w=1.5u l=0.5u
+XPON cgn cn vdd vdd sg13_lv_pmos w=1.5u l=0.5u
 
 * COMPENSATION
-* The output pole is set well below the mirror poles, which keeps the booster loop damped and the settling tail at ss_cold short.
-XCCP cgp vss cap_cmim w=8u l=8u
-XCCN cgn vss cap_cmim w=8u l=8u
+* With the cascode gate and its wiring it sets the crossover above the integrating loop and well below the mirror
+* poles at cp and bp and the folding node's pole.
+XCCP cgp vss cap_cmim w=4u l=4u
+XCCN cgn vss cap_cmim w=4u l=4u
 .ends boost_n

@@ -13,35 +13,39 @@ XM a on b vss sg13_lv_nmos w=2u l=0.13u ng=2
 
 * INPUT CHOPPER
 * a b are the summing islands (vgp vgn), c d the OTA inputs. The islands sit near 0.15 to 0.35 V, so NMOS alone
-* serves, and the switches carry only the OTA gate charge.
+* serves. The width keeps the pole of a switch and the OTA gate well above the holding loop at ss_cold and -20 C.
 .subckt column_chop_in a b c d straight crossed vss
-XS1 a straight c vss sg13_lv_nmos w=1u l=0.13u
-XS2 b straight d vss sg13_lv_nmos w=1u l=0.13u
-XC1 a crossed d vss sg13_lv_nmos w=1u l=0.13u
-XC2 b crossed c vss sg13_lv_nmos w=1u l=0.13u
+XS1 a straight c vss sg13_lv_nmos w=3u l=0.13u
+XS2 b straight d vss sg13_lv_nmos w=3u l=0.13u
+XC1 a crossed d vss sg13_lv_nmos w=3u l=0.13u
+XC2 b crossed c vss sg13_lv_nmos w=3u l=0.13u
 .ends column_chop_in
 
 * OUTPUT CHOPPER
 * Driven by chop1d, chop1db, chop2d and chop2db, which follow the input chopper's phases, so it opens after the
 * input chopper and closes after it.
-* a b are the OTA outputs, c d the Ci output plates (fbp fbn). The gates sit in the feedback path at mid-rail,
-* where ss_cold leaves both halves weak. At the sampling gate's width the holding loop lost 11 degrees of phase
-* margin at ss_cold, and at twice that width the junctions on outp and fbp slowed the integrating step.
+* a b are the OTA outputs, c d the Ci output plates (fbp fbn). The gates sit in the feedback path at 0.6 V, where
+* ss_cold at -20 C leaves both halves near off, so this gate's pole falls inside the holding loop.
+* Each PMOS pair has its own well on the OTA output that it joins, which takes the body effect away at 0.6 V.
+* A well of about 40 um2 is taken as 15 fF to the substrate, since the kit models no well diode. Off, a drain is at
+* most the differential output, 0.3 V, forward of its well.
 .subckt column_chop_out a b c d straight straightb crossed crossedb vdd vss
-XS1N a straight c vss sg13_lv_nmos w=9u l=0.13u ng=3
-XS1P a straightb c vdd sg13_lv_pmos w=18u l=0.13u ng=3
-XS2N b straight d vss sg13_lv_nmos w=9u l=0.13u ng=3
-XS2P b straightb d vdd sg13_lv_pmos w=18u l=0.13u ng=3
-XC1N a crossed d vss sg13_lv_nmos w=9u l=0.13u ng=3
-XC1P a crossedb d vdd sg13_lv_pmos w=18u l=0.13u ng=3
-XC2N b crossed c vss sg13_lv_nmos w=9u l=0.13u ng=3
-XC2P b crossedb c vdd sg13_lv_pmos w=18u l=0.13u ng=3
+XS1N a straight c vss sg13_lv_nmos w=12u l=0.13u ng=4
+XS1P a straightb c a sg13_lv_pmos w=24u l=0.13u ng=4
+XS2N b straight d vss sg13_lv_nmos w=12u l=0.13u ng=4
+XS2P b straightb d b sg13_lv_pmos w=24u l=0.13u ng=4
+XC1N a crossed d vss sg13_lv_nmos w=12u l=0.13u ng=4
+XC1P a crossedb d a sg13_lv_pmos w=24u l=0.13u ng=4
+XC2N b crossed c vss sg13_lv_nmos w=12u l=0.13u ng=4
+XC2P b crossedb c b sg13_lv_pmos w=24u l=0.13u ng=4
+xwella a vss cparasitic c=15f
+xwellb b vss cparasitic c=15f
 .ends column_chop_out
 
 .subckt column vpix vrin vcallo vcalhi vrefp vrefn vcmi vcmo iref clk rst cal calsel d db vdd vss
 
 * CELLS
-* The core's phi1 pins drive only the CMFB refresh switches, and they take the late refresh phase phir.
+* The core's phir pins join the CMFB's Cr to the outputs after the swap, and its phi2 pins refresh Cr.
 * The comparator is strobed where phi2d ends, once the integrator holds, which leaves the chop swap more of phi1.
 xclk clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d chop1db chop2d chop2db phir phirb rsts rstsb vdd vss clkgen
 xbias iref vbn vbnc vbp vbpc vdd vss bias

@@ -26,6 +26,7 @@ def run_post(script, tmp_path, log):
 
 STABILITY = """pm_phi2_deg = {a}
 pm_phi1_deg = {b}
+pm_phi1_early_deg = {a}
 cm_pm_phi1_deg = {b}
 cm_pm_phi2_deg = {a}
 boost_n_dm_pm_deg = {a}
@@ -41,6 +42,13 @@ def test_stability_takes_the_worse_phase(tmp_path, a, b):
     assert code == 0
     for name in ("pm_deg", "cm_pm_deg", "boost_n_pm_deg", "boost_p_pm_deg"):
         assert figures[name] == pytest.approx(48.25)
+
+
+def test_holding_loop_before_phir_counts(tmp_path):
+    log = STABILITY.format(a=61.5, b=58.0).replace("pm_phi1_early_deg = 61.5", "pm_phi1_early_deg = 53.0")
+    code, figures = run_post("stability_post.py", tmp_path, log)
+    assert code == 0
+    assert figures["pm_deg"] == pytest.approx(53.0)
 
 
 def test_missing_phase_fails(tmp_path):

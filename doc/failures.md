@@ -284,8 +284,7 @@ the drawn core extracted.
 
 ## Faster integrator on the present floor plan
 
-A faster integrator was tried on the present drawn core and was not taken in. We kept its figures here for the
-floor plan that comes next. Each attempt had the 20u input pair replaced by a short one, the tail at 70 uA with
+A faster integrator was tried three times on the present drawn core and was taken in on the fourth attempt (below). Each attempt had the 20u input pair replaced by a short one, the tail at 70 uA with
 branches of 52 uA, the CMFB sharing Cr with the outputs in phir and refreshing it in phi2 (Cr at most half of Cc),
 and boosters at 11 uA a side without the 96 fF capacitors. All figures are from `signoff sim` on the working tree.
 
@@ -313,3 +312,20 @@ and boosters at 11 uA a side without the 96 fF capacitors. All figures are from 
   and -20 C put cmc at 2.3 V and the outputs at vdd. The common-mode servo is a controlled source, and above vdd it
   turned on the PMOS of an open sharing switch, which pulled vbn up with it. A servo held within the supplies gave
   70.5 dB there.
+- **Attempt 4, taken in: the output chopper's body effect.** Node by node, the holding loop at ss_cold and -20 C lost
+  27 degrees at 250 MHz in the output chopper alone: at 0.6 V on 1.08 V both halves of its gates are near off, the
+  PMOS with 0.48 V of body bias. The loop in phi1 before phir, without Cr on the outputs, kept only 46 degrees, and
+  the stability bench did not look at that state. Cause: the gate's pole, not the boosters. Fix: each PMOS pair of
+  the output chopper sits in a well tied to the OTA output that it joins (15 fF of well to the substrate is
+  modelled), the input chopper's gates are 3u, and the stability bench also runs the holding loop before phir
+  (pm_phi1_early_deg, part of pm_deg). The boosters' own mirror poles left them 43 to 54 degrees, so each has a
+  small capacitor on its output (25 and 14 fF). The gain at the swing ends at ss_cold and 85 C, 63.8 dB on the
+  extracted core, came back with longer cascodes (NMOS 18u/0.75u, PMOS 42u/0.35u) and boost_n's output mirror at
+  L = 1 um. Cc went down to 4u and Cr to 2.7u, since the holding loop no longer needs the load.
+- **Extracted step rings near 150 MHz.** On the extracted core the settle step at ss_cold and 85 C swings back by
+  1.5% after it has reached 0.8% and rings out over about 10 ns, while the schematic settles cleanly. Likely cause,
+  read from the extraction and not yet shown by a run: the present floor plan puts 9 to 19 fF of wiring on each booster's internal nodes (ap, bp, cp, tail, ref), several
+  times their device capacitance, which would pull the boosters' mirror poles down toward their crossover. The
+  stability bench runs the boosters on their schematic with the core nets' wiring only, so it cannot see this. Not
+  fixed here: the hand-drawn floor plan places each booster beside its cascodes, and the booster loops then need their
+  internal wiring in the bench as well.
