@@ -57,8 +57,9 @@ calibration frame with cal asserted, because a conversion does not fit in the ro
 
 ## Performance
 
-The figures below come from the clean-clone CI run of commit fe1bce2 (core simulated from its drawn and extracted
-layout, other blocks schematic), which also made the README's results table.
+The decoded-input table below comes from the clean-clone CI run of commit fe1bce2, before the faster integrator. The
+figure table comes from the clean-clone CI run of commit 40355db on 2026-12-23, with the faster integrator (core
+simulated from its drawn and extracted layout, other blocks schematic),. The plots were not regenerated for either run.
 
 Decoded input of one 128-cycle conversion through the decimator RTL, before trim (function bench, extracted core):
 
@@ -73,19 +74,19 @@ The worst error is 0.82% of full scale (ff_hot, 170 mV), and four mismatch sampl
 
 | figure | value | condition | source |
 |---|---|---|---|
-| OTA DC gain over +-0.3 V differential output | 68.6 dB or more | worst at ss_cold, 85 C | extracted |
-| phase margin, integrating and holding loops | 60.5 degrees or more | worst at ss_cold, -20 C | extracted |
-| CMFB loop phase margin | 77.9 degrees or more | | schematic |
-| booster loop phase margins | 68.4 degrees or more | | schematic |
-| integrator settling, largest step after a swap | 0.47 to 3.75% at the window close | row missed, see below | extracted |
-| input-referred noise of one conversion at OSR 1000 | 41.2 to 46.7 uV rms | 85 C, estimate from .noise and sampled kTC | extracted |
-| column power at tt | 333 uW | decimator aside | extracted |
-| first conversion after power-up | 0.68% of full scale or less | 64 cycles | extracted |
-| output common mode at the first decision | 9.0 to 27.6 mV | row missed at ff_hot | extracted |
-| SNR at OSR 1000, 64 inputs | 78.8 to 80.9 dB; 63.3 dB at ss_cold and -20 C | every corner and temperature | model |
-| FPN after two-point trim, 30 columns | 0.0036, 0.0016, 0.0007% rms at -0.16, 0.01, 0.16 V | tt | model |
+| OTA DC gain over +-0.3 V differential output | 66.4 dB or more | worst at ss_cold, 85 C | extracted |
+| phase margin, integrating and holding loops (in phir and before it) | 57.9 degrees or more | worst at ss_cold, -20 C | extracted |
+| CMFB loop phase margin | 93.0 degrees or more | | schematic |
+| booster loop phase margins | 56.7 degrees or more | | schematic |
+| integrator settling, largest step after a swap | 0.38 to 1.56% at the window close; 0.0025 to 0.092% on the schematic | row missed extracted, see below | extracted and schematic |
+| input-referred noise of one conversion at OSR 1000 | 33.1 to 37.4 uV rms | 85 C, estimate from .noise and sampled kTC | extracted |
+| column power at tt | 515.5 uW | decimator aside, row missed | extracted |
+| first conversion after power-up | 0.53% of full scale or less | 64 cycles | extracted |
+| output common mode at the first decision | 4.9 to 116 mV | row missed at tt and ff_hot | extracted |
+| SNR at OSR 1000, 64 inputs | 80.7 to 83.4 dB | every corner and temperature | model |
+| FPN after two-point trim, 30 columns | 0.0022, 0.0010, 0.0008% rms at -0.16, 0.01, 0.16 V | tt | model |
 | FPN before trim, mid-scale | 0.0043% rms | tt | model |
-| agreement of the model with a forced bitstream | 2.49 mV at ff_hot, 33.7 mV at tt, 271 mV at ss_cold | row missed, see below | model against extracted |
+| agreement of the model with a forced bitstream | 3.38 mV at tt, 20.9 mV at ss_cold, 31.5 mV at ff_hot | row missed, see below | model against extracted |
 | decimator in the stock OpenROAD flow | setup slack 2.53 and 4.55 ns, hold 0.36 and 0.12 ns, no route or antenna violation | slow and fast corners, 15 ns with 5% derate | flow |
 
 The noise estimate is dominated by the charge that each swap moves with the OTA input capacitance (1200 to
@@ -123,27 +124,23 @@ CMOS Image Sensors". It departs from it as follows.
 - The coefficient generator is loaded by rst as well as by its zero detect, so it cannot run free against a row of
   1333.3 clocks.
 - The OTA is chopped at half the clock rate, because the parabolic filter passes its flicker noise with unit gain.
-  The comparator is strobed where phi2 ends, the chop swap lands in phi1 after its decision, and the CMFB shares its refresh capacitors with the
-  outputs in phi2, so that nothing pulls the outputs just before a swap. The input chopper opens before the output
-  chopper, so the OTA inputs leave their islands before the output switches kick the loop. clkgen therefore has
-  delayed copies of the chop phases (chop1d, chop1db, chop2d, chop2db) for the output chopper in place of the
-  plain complements, and a late refresh phase (phir, phirb) that starts the CMFB's refresh only once the swap has
-  finished. The column drives the core's phi1 pins, which reach only the refresh switches, with phir.
+  The comparator is strobed where phi2 ends and the chop swap lands in phi1 after its decision. The input chopper
+  opens before the output chopper, so the OTA inputs leave their islands before the output switches kick the loop;
+  clkgen therefore has delayed copies of the chop phases (chop1d, chop1db, chop2d, chop2db) for the output chopper.
+  The CMFB's refresh capacitors join the outputs only in phir, a phase from a fixed delay after phi1 rises, later
+  than the latest swap, to the end of phi1, and are refreshed in phi2, so the integrating step carries no CMFB
+  charge. The output chopper's PMOS sit in wells on the OTA outputs, since at 0.6 V on 1.08 V both halves of a gate
+  with body bias are near off and its pole fell inside the holding loop.
 
 ## Limits and open items
 
-- The settling row is missed on the drawn core (0.47 to 3.75% against 0.2%). With the CMFB sharing Cr in phi2 the
-  window also settles Cr's pull on the outputs, and the boosters ring at about 140 MHz with the drawn core's wiring
-  on the folding nodes. The function rows hold, but the row needs a floor plan with each booster beside the
-  cascodes it drives.
-- The output common mode at the first decision is 27.6 mV off at ff_hot against 20 mV.
-- The model's agreement row is missed at tt and ss_cold. The start state after rst moves by about +-20 mV with the
-  bit that the comparator holds through the reset, a decision on a zero state, which the fit's two conversions cannot
-  separate from the input. A DAC held at one level through rst is the next step.
-- At ss, 1.08 V and -20 C the chop swap starts about 4 ns after the clk rise and the OTA is still recovering from it
-  in phi2, so steps from large states are not held by the model's per-cycle terms. The model reads 63.3 dB SNR there
-  against 68 dB, and the peak-state and calibration-slope rows miss at that point only. Elsewhere the column leaks
-  about 0.3 to 0.4% of its state a cycle and the model reads 78.8 dB or more.
+- The settling row is missed on the drawn core (0.38 to 1.56% against 0.2%) and met on the schematic with more than
+  50% margin (0.092% or less). On the extracted core the step swings back by about 1.5% near 150 MHz; the present
+  floor plan puts 9 to 19 fF of wiring on each booster's internal nodes, and the row needs the hand-drawn floor plan.
+- The output common mode at the first decision is 116 mV off at ff_hot and 54.8 mV at tt against 20 mV.
+- The column draws 515.5 uW at tt against 500 uW.
+- The model's agreement row is missed at ss_cold (20.9 mV) and ff_hot (31.5 mV), and the low calibration slope at
+  ss_cold and -20 C (0.08). The column fit's leakage there differs from the block hold run's by 0.76% a cycle.
 - The fpn command takes its leakage from the OTA's DC gain rather than the column fit, to stay within seconds a
   sample, so its columns leak less than the fitted column.
 - signoff/pending holds each open row with its best figure and its attempts.
