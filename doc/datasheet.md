@@ -54,6 +54,8 @@ edge before it is one. The word D is loaded at dump, in the last enabled clock, 
 
 The word must be read before the next rst, which clears it. Calibration conversions use whole row slots of a
 calibration frame with cal asserted, because a conversion does not fit in the row blanking.
+The two-point trim (python/calibration.py) refuses a column whose two levels read the same or in the wrong
+order; such a column keeps the nominal decode, and the fpn bench reports its error untrimmed.
 
 ## Performance
 
