@@ -27,7 +27,7 @@ MQ2   pmos 42   0.35 4  outn pcgn pfn vdd
 N.MR1 pmos 4    0.5  1  n_rtop vbp vdd vdd
 N.MR2 nmos 0.66 0.5  1  n_rtop vbnc n_ref vss
 N.MR3 nmos 0.75 1    1  n_ref vbn vss vss
-N.TP  pmos 12   0.5  1  n_tp vbp vdd vdd
+N.TP  pmos 9.5  0.5  1  n_tp vbp vdd vdd
 N.IP  pmos 2    0.13 1  n_ap nfp n_tp n_tp
 N.RP  pmos 2    0.13 1  n_bp n_ref n_tp n_tp
 N.DAP nmos 0.5  0.25 1  n_ap n_ap vss vss
@@ -36,7 +36,7 @@ N.OAP nmos 1    0.25 1  n_cp n_ap vss vss
 N.OBP nmos 1    1    1  ncgp n_bp vss vss
 N.PCP pmos 1.5  0.5  1  n_cp n_cp vdd vdd
 N.POP pmos 1.5  0.5  1  ncgp n_cp vdd vdd
-N.TN  pmos 12   0.5  1  n_tn vbp vdd vdd
+N.TN  pmos 9.5  0.5  1  n_tn vbp vdd vdd
 N.IN  pmos 2    0.13 1  n_an nfn n_tn n_tn
 N.RN  pmos 2    0.13 1  n_bn n_ref n_tn n_tn
 N.DAN nmos 0.5  0.25 1  n_an n_an vss vss
@@ -89,7 +89,7 @@ C.S8P pmos 4    0.13 1  rbn phirb cmc vdd
 CAPACITORS = {
     "CSP": (4, "stp", "sbp"), "CSN": (4, "stn", "sbn"),
     "CIP": (4, "vgp", "fbp"), "CIN": (4, "vgn", "fbn"),
-    "N.CCP": (4, "ncgp", "vss"), "N.CCN": (4, "ncgn", "vss"),
+    "N.CCP": (3, "ncgp", "vss"), "N.CCN": (3, "ncgn", "vss"),
     "P.CCP": (3, "pcgp", "vss"), "P.CCN": (3, "pcgn", "vss"),
     "C.CCP": (4, "outp", "cmc"), "C.CCN": (4, "outn", "cmc"),
     "C.CRP": (2.7, "rtp", "rbp"), "C.CRN": (2.7, "rtn", "rbn"),

@@ -8,7 +8,7 @@ XMR3 ref vbn vss vss sg13_lv_nmos w=0.75u l=1u   ; 2.5 uA
 
 * SIDE P
 * The cascode source follows its gate, so the booster inverts from fp to cgp.
-XTP tp vbp vdd vdd sg13_lv_pmos w=12u l=0.5u   ; 11 uA, crossover above the main loop
+XTP tp vbp vdd vdd sg13_lv_pmos w=9.5u l=0.5u   ; 9 uA, crossover above the main loop at the least current
 XIP ap fp tp tp sg13_lv_pmos w=2u l=0.13u
 XRP bp ref tp tp sg13_lv_pmos w=2u l=0.13u
 XDAP ap ap vss vss sg13_lv_nmos w=0.5u l=0.25u
@@ -19,7 +19,7 @@ XPCP cp cp vdd vdd sg13_lv_pmos w=1.5u l=0.5u
 XPOP cgp cp vdd vdd sg13_lv_pmos w=1.5u l=0.5u
 
 * SIDE N
-XTN tn vbp vdd vdd sg13_lv_pmos w=12u l=0.5u
+XTN tn vbp vdd vdd sg13_lv_pmos w=9.5u l=0.5u
 XIN an fn tn tn sg13_lv_pmos w=2u l=0.13u
 XRN bn ref tn tn sg13_lv_pmos w=2u l=0.13u
 XDAN an an vss vss sg13_lv_nmos w=0.5u l=0.25u
@@ -32,6 +32,6 @@ XPON cgn cn vdd vdd sg13_lv_pmos w=1.5u l=0.5u
 * COMPENSATION
 * With the cascode gate and its wiring it sets the crossover above the integrating loop and well below the mirror
 * poles at cp and bp and the folding node's pole.
-XCCP cgp vss cap_cmim w=4u l=4u
-XCCN cgn vss cap_cmim w=4u l=4u
+XCCP cgp vss cap_cmim w=3u l=3u
+XCCN cgn vss cap_cmim w=3u l=3u
 .ends boost_n

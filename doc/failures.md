@@ -329,3 +329,29 @@ and boosters at 11 uA a side without the 96 fF capacitors. All figures are from 
   stability bench runs the boosters on their schematic with the core nets' wiring only, so it cannot see this. Not
   fixed here: the hand-drawn floor plan places each booster beside its cascodes, and the booster loops then need their
   internal wiring in the bench as well.
+- **Power 515 uW with the faster integrator.** The power bench at tt read 515.5 uW against 500. The rise had been put
+  down to the OTA and the boosters' tails at the operating point, which left 90 uW unexplained. Split by block in
+  the transient at tt, the two boosters draw 73 and 76 uA, not the 53 uA of their tails: each side carries its tail
+  current three times, in the input pair, in the diode mirror and in the output branch. The clock generator draws
+  71 uA and the bias 18 uA. Fix: boost_n's tails from 12u to 9.5u (9 uA), with its output capacitors from 4u to 3u,
+  since its crossover had the most room over the loop. Steps on the way, each read in the settle bench with
+  --schematic at ss_cold and 85 C (0.092% before): tails at 9u with 4u and 3.5u capacitors read 0.139%, with 3u
+  0.102%, and with 2.5u 0.052%, but 2.5u left the holding loop before phir 53.9 degrees at ss_cold and -20 C against
+  55. With 9.5u tails and 3u capacitors the step reads 0.086%, the holding loop keeps 55.2 degrees there (stability
+  bench at ss_cold), and the power bench at tt reads 499.3 uW: both rows are met with little room.
+- **Start-up common mode set by the switches' charge.** With the CMFB sharing in phir, the output common mode settles
+  70 to 120 mV away from vcmo, a steady state and not a slow approach. The sense loop holds the charge of the cmc
+  node, so the error is the charge that the vbn-side plate of Cr brings in at phi2 and takes out at phir, over Cr
+  (11 fF); an 11 fF capacitor turns 1 fC into 90 mV. Attempts, none taken in:
+  1. The sharing switches back at 0.5u/1u: 77 mV at ff_hot.
+  2. NMOS-only switches on the vbn side, where a PMOS stays off and only couples its gate: 0.8 mV at ff_hot on the
+     schematic, but 53, 78 and 124 mV at ff_hot, tt and ss_cold on the extracted core.
+  3. The phi2 and phir switches on the vbn side of equal size (1u NMOS), so that their channel charge cancels: 67 mV at
+     ss_cold on a hand-edited extracted netlist, and 66 mV with the vcmo-side switches four times larger.
+  The extracted vbn-side plate carries about 8 fF of wiring to cmc, vbn, vcmo and the substrate beside Cr, and at
+  ss_cold the refresh of the vcmo-side plate is not complete within phi2 with the small switches. Not fixed; the row
+  stays in signoff/pending.
+- **A dead column gave no value.** With the planted bias fault, 6 of 30 fpn samples had an OTA gain below 0 dB. Their
+  columns read both calibration levels as one word, the trim refused them, and the fpn command exited with no value,
+  which the faults check counts as a crash rather than a catch. Fix: a column that the trim refuses keeps the
+  nominal decode and is reported with its error.
