@@ -122,9 +122,9 @@ built yet, the entry names the part that will carry it, and signoff/pending list
        85 C.
      - serious
      - The settle bench runs with the column's chopper cells and a swap before the step. The OTA has a 70 uA tail
-       and a short input pair, the boosters 11 uA a side, the input chopper gates 3u and the output chopper gates
-       12u/24u with each PMOS pair in a well on its OTA output, so that at 0.6 V it has no body effect. The settling
-       row is missed on the extracted core and met on the schematic (both figures in signoff/pending).
+       and a short input pair, boost_n 9 uA and boost_p 11 uA a side, the input chopper gates 3u and the output
+       chopper gates 12u/24u with each PMOS pair in a well on its OTA output, so that at 0.6 V it has no body effect.
+       The settling row is missed on the extracted core and met on the schematic (both figures in signoff/pending).
      - settle bench, row settling; the figures and the three attempts are in signoff/pending and doc/failures.md
    * - R16
      - With the bits forced, a constant per-cycle model error d grows to about 125 d over 128 cycles, so the 5 mV
@@ -259,8 +259,8 @@ built yet, the entry names the part that will carry it, and signoff/pending list
      - The output budget left out the output chopper, so the integrating step settled too slowly.
      - serious
      - The settle bench steps the core through the column's real output chopper after a swap, and prints the time
-       constant of its linear settling. The faster integrator that the plan sizes was tried on the present floor
-       plan and not taken in (doc/failures.md), so the settling row stays open.
+       constant of its linear settling. The faster integrator that the plan sizes is taken in; on the present floor
+       plan its step rings on the extracted core (doc/failures.md), so the settling row stays open.
      - settle bench, rows settling and settle.tau_ns; signoff/pending
    * - R22
      - The release of rst, not the input, set the start state.
