@@ -254,21 +254,24 @@ built yet, the entry names the part that will carry it, and signoff/pending list
      - serious
      - The comparator is strobed where phi2 ends (phi2db), and the chop flip-flop's clock follows phi1 by two delay
        cells instead of three, so the swap ends at least 4 ns before phi2 at every corner.
-     - function bench, row chop_before_phi2 (4 ns) at every corner and input; clkgen bench, swap_before_phi2_ns
+     - function bench, row chop_before_phi2 (4 ns) at every corner and input, 4.34 ns or more in the clean-clone CI
+       run of 4e4c4e7; clkgen bench, swap_before_phi2_ns
    * - R21
      - The output budget left out the output chopper, so the integrating step settled too slowly.
      - serious
      - The settle bench steps the core through the column's real output chopper after a swap, and prints the time
        constant of its linear settling. The faster integrator that the plan sizes is taken in; on the present floor
        plan its step rings on the extracted core (doc/failures.md), so the settling row stays open.
-     - settle bench, rows settling and settle.tau_ns; signoff/pending
+     - settle bench, rows settling and settle.tau_ns, run in the clean-clone CI run of 4e4c4e7 (missed extracted, in
+       signoff/pending)
    * - R22
      - The release of rst, not the input, set the start state.
      - serious
      - clkgen takes rst at a clk rise and releases rsts at the end of that phi1. rsts drives the column's reset
        switches, sets the comparator to d = 0 and holds the chop flip-flop clear, so the first phi2 integrates the
        whole first step with d = 0 in chop1 wherever rst falls in clk low.
-     - reset_release bench (two columns released 1 ns apart), row reset_release (0.5 mV)
+     - reset_release bench (two columns released 1 ns apart), row reset_release (0.5 mV), 0.1 uV or less in the
+       clean-clone CI run of 4e4c4e7
    * - R23
      - The island's parasitic budget could not be met with the switches outside the core.
      - minor
@@ -280,14 +283,15 @@ built yet, the entry names the part that will carry it, and signoff/pending list
      - minor
      - Both noise sweeps run to 200 GHz, and only the induced gate noise of each core device stops at its own transit
        frequency. The post prints the cut and what it drops.
-     - noise bench (cut_ghz, cut_dropped_uv2); tests/test_noise_post.py (known answer of the cut)
+     - noise bench (cut_ghz, cut_dropped_uv2), 25 to 33 uV2 dropped in the clean-clone CI run of 4e4c4e7;
+       tests/test_noise_post.py (known answer of the cut)
    * - R25
      - phir did not run under rst.
      - minor
      - phir comes from a fixed delay after phi1 rises, outside the chop flip-flop, so it runs under rst too.
-     - clkgen bench (refresh_after_swap_ns)
+     - clkgen bench (refresh_after_swap_ns), 0.39 to 0.58 ns in the clean-clone CI run of 4e4c4e7
    * - R26
      - The function bench's CPU figure was unproven.
      - minor
      - The CI run's CPU time is recorded in the README with its split.
-     - README, section on run times
+     - README, section on run times (clean-clone CI run of 4e4c4e7)
