@@ -26,7 +26,7 @@ Xphi1 phi1 a1 vdd vss sg13g2_inv_4   ; an inv_2 slows the fall and eats the top-
 Xphi1b phi1b t1 vdd vss sg13g2_inv_2
 Xlead1 e1 t1 vdd vss sg13g2_dlygate4sd2_1
 Xf1 f1 e1 vdd vss sg13g2_inv_1
-Xphi1db phi1db e1 vdd vss sg13g2_inv_4   ; four 4u PMOS gates
+Xphi1db phi1db e1 vdd vss sg13g2_inv_4   ; two 12u PMOS gates of the sampling switches
 Xphi1d phi1d f1 vdd vss sg13g2_inv_4
 
 * PHASE 2
@@ -69,8 +69,8 @@ Xfc2 fc2 chop2d vdd vss sg13g2_dlygate4sd2_1
 * input chopper opens first and the OTA inputs keep only the settled error when they leave their islands.
 Xc1a c1a c1set vdd vss sg13g2_inv_1
 Xchop1 chop1 c1a vdd vss sg13g2_inv_2
-Xchop1db chop1db chop1 vdd vss sg13g2_inv_2   ; two 18u PMOS gates
-Xchop1d chop1d chop1db vdd vss sg13g2_inv_2   ; two 9u NMOS gates
+Xchop1db chop1db chop1 vdd vss sg13g2_inv_2   ; two 24u PMOS gates of the output chopper
+Xchop1d chop1d chop1db vdd vss sg13g2_inv_2   ; two 12u NMOS gates of the output chopper
 Xc2a c2a c2set vdd vss sg13g2_inv_1
 Xchop2 chop2 c2a vdd vss sg13g2_inv_2
 Xchop2db chop2db chop2 vdd vss sg13g2_inv_2
