@@ -59,6 +59,14 @@ def trim(low, high, nominal=NOMINAL):
     return Trim(offset, gain)
 
 
+def trim_or_nominal(low, high, nominal=NOMINAL):
+    """The trim and True, or the nominal decode (offset 0, gain 1) and False where the trim refuses the column."""
+    try:
+        return trim(low, high, nominal), True
+    except CalibrationError:
+        return Trim(0.0, 1.0), False
+
+
 def word_volts(words, osr):
     """vin = VREF (2 D / S - 1) for an array of words."""
     words = np.asarray(words)

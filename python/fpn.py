@@ -37,15 +37,6 @@ def residuals(trim, decoded):
     return {name: 100 * (trim.correct(decoded[name]) - vin) / parabolic.FULL_SCALE for name, vin in CHECKS.items()}
 
 
-def trim_or_nominal(low, high):
-    """The column's trim, or the nominal decode when the trim refuses the column (1 or 0 beside it)."""
-    try:
-        return calibration.trim([low], [high]), 1
-    except calibration.CalibrationError as refused:
-        print(f"fpn: the trim is refused ({refused}); the column keeps the nominal decode", file=sys.stderr)
-        return calibration.Trim(0.0, 1.0), 0
-
-
 def main():
     try:
         setting = model_params.environment()
@@ -62,7 +53,9 @@ def main():
         levels = list(calibration.NOMINAL) + list(CHECKS.values())
         conversions = model.convert(folder, column, levels, OSR, name="fpn")
         decoded = [parabolic.decode(conversion.bits, OSR) for conversion in conversions]
-        trim, trimmed = trim_or_nominal(decoded[0], decoded[1])
+        trim, trimmed = calibration.trim_or_nominal([decoded[0]], [decoded[1]])
+        if not trimmed:
+            print("fpn: the trim refuses the column, which keeps the nominal decode", file=sys.stderr)
         checked = dict(zip(CHECKS, decoded[2:]))
         errors = residuals(trim, checked)
     except (model.ModelError, OSError, ValueError) as failure:
@@ -73,7 +66,7 @@ def main():
     print(f"raw_mid_pct = {100 * (checked['mid'] - CHECKS['mid']) / parabolic.FULL_SCALE:.5g}")
     print(f"trip_mv = {1e3 * trip:.4g}")
     print(f"gain_trim = {trim.gain:.6g}")
-    print(f"trimmed = {trimmed}")
+    print(f"trimmed = {int(trimmed)}")
     return 0
 
 

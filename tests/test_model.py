@@ -178,15 +178,17 @@ def test_fpn_residuals_after_trim():
 
 
 def test_fpn_column_that_reads_one_word_keeps_the_nominal_decode():
-    trim, trimmed = fpn.trim_or_nominal(0.05, 0.05)
-    assert trimmed == 0 and trim.offset == 0.0 and trim.gain == 1.0
+    import calibration
+    trim, trimmed = calibration.trim_or_nominal([0.05], [0.05])
+    assert not trimmed and trim.offset == 0.0 and trim.gain == 1.0
     errors = fpn.residuals(trim, {name: 0.05 for name in fpn.CHECKS})
     assert errors["mid"] == pytest.approx(100 * 0.04 / 0.4) and errors["low"] > 50
 
 
 def test_fpn_column_with_two_levels_is_trimmed():
-    trim, trimmed = fpn.trim_or_nominal(-0.1234 * 0.98, 0.1357 * 0.98)
-    assert trimmed == 1 and trim.gain == pytest.approx(0.98)
+    import calibration
+    trim, trimmed = calibration.trim_or_nominal([-0.1234 * 0.98], [0.1357 * 0.98])
+    assert trimmed and trim.gain == pytest.approx(0.98)
 
 
 def test_capacitor_log_must_be_whole():
