@@ -23,6 +23,20 @@ def compare(transistor_states, model_states):
     return np.abs(modelled - ends)
 
 
+def step_terms(states, bits):
+    """Per-cycle steps regressed on a constant, the bit of the step, the two bits before it, the state and the chop.
+
+    states[n] is the state after cycle n, whose bit is bits[n]. The model has no memory of earlier bits beside the
+    pixel bus, so a term of the earlier bits that the transistors show and the model lacks ramps open loop.
+    """
+    states = np.asarray(states, float)
+    signs = 2 * np.asarray(bits) - 1
+    n = np.arange(2, len(states) - 1)
+    rows = np.column_stack([np.ones(len(n)), signs[n + 1], signs[n], signs[n - 1], states[n], (-1.0) ** n])
+    coefficients, *_ = np.linalg.lstsq(rows, states[n + 1] - states[n], rcond=None)
+    return coefficients
+
+
 def main():
     try:
         setting = model_params.environment()
@@ -51,6 +65,11 @@ def main():
     print(f"final_error_mv = {1e3 * error[-1]:.4g}")
     print(f"a = {parameters.a:.6g}")
     print(f"a_hold = {column['a_hold']:.6g}")
+    for name, run in (("transistor", states[1:OSR + 1]), ("model", conversion.states)):
+        _, _, previous, before, state, _ = step_terms(run, forced)
+        print(f"{name}_previous_bit_mv = {1e3 * previous:.4g}")
+        print(f"{name}_bit_before_mv = {1e3 * before:.4g}")
+        print(f"{name}_leakage = {1 + state:.6g}")
     return 0
 
 

@@ -154,6 +154,17 @@ def test_agreement_compares_cycle_ends():
         agreement.compare(transistor[:-2], transistor[1:])
 
 
+def test_step_terms_of_a_known_memory():
+    bits = np.random.default_rng(1).integers(0, 2, 128)
+    signs = 2 * bits - 1
+    states = [0.0]
+    for n in range(1, 128):
+        states.append(0.9995 * states[-1] + 0.08 - 0.1 * signs[n] + 0.002 * signs[n - 1] - 0.001 * signs[n - 2]
+                      - 0.0005 * (-1.0) ** n)
+    found = agreement.step_terms(states, bits)
+    assert found == pytest.approx([0.08, -0.1, 0.002, -0.001, -0.0005, 0.0005], abs=1e-9)
+
+
 def test_capacitor_weights():
     charge = {(source, port): 0.0 for source in ("vsbp", "vsbn", "vfbp", "vfbn")
               for port in ("vstp", "vstn", "vvgp", "vvgn")}

@@ -214,14 +214,41 @@ with a 2 mV source patched into a copy of the project.
 
 ## Run times
 
-The run of commit 4e4c4e7 named under Results took 45.1 minutes on 8 cores and 306 CPU-minutes (304.3 user, 1.3
-system), with nothing else running; its sign-off of signoff/dercol.toml spent 40.3 minutes on the rows and 4.2 on the
-planted faults. It was not broken down by bench in CPU time, and misses the aim of 200 CPU-minutes. The earlier run
-of commit 00df868 took 42.4 minutes on 8 cores and 286 CPU-minutes (285.0 user, 1.2 system). Its sign-off of signoff/dercol.toml spent 37.7 minutes of wall time on the rows and 4.1 on the planted
-faults, and that of signoff/core.toml about 20 seconds. The run was not broken down by bench in CPU time. The column
-transients take most of it: thirteen function runs and three startup runs, each about 8 CPU-minutes with the reset
-synchroniser's cells (about 18% more than before, doc/failures.md), three agreement runs and ten snr runs, each with a
-column run for the fit, the hold run and the settle, comparator and noise decks. The flow bench takes about 14
-CPU-minutes with at most four cores, and the fpn command about 5 CPU-seconds a sample. The run misses the aim of 200
-CPU-minutes, and on a 2-core machine as fast as this one it would take about 145 minutes, over CI's 120. The earlier
-run of fe1bce2 took 36.6 minutes and 256 CPU-minutes.
+The clean-clone run of commit 4e4c4e7 named under Results took 45.1 minutes on 8 cores and 306 CPU-minutes (304.3
+user, 1.3 system), with nothing else running. CI's own run of commit 896e858 passed in 56 minutes (3358 s), with its
+CPU time not recorded. Both miss the aim of 200 CPU-minutes, and a 2-core machine would take about 150 minutes, over
+CI's 120.
+
+The split below was timed with `/usr/bin/time signoff sim signoff/dercol.toml BENCH --corner tt` on commit 896e858,
+with up to two benches running beside each other.
+
+| bench at tt | runs | CPU-minutes |
+|---|---|---|
+| function | 3 inputs and 4 mismatch samples, 128 cycles each | 74 |
+| snr | 4 parameter sets: column run 4.0, settle 1.4, two hold runs 0.5, noise and comparator 0.2 | 25 |
+| agreement | a parameter set and a 129-cycle column run | 17.7 |
+| startup | one 64-cycle conversion from power-up | 6.8 |
+| fpn | 30 samples | 2.1 |
+| pytest suite | | 0.8 |
+
+Over the three corners these four column benches take about 277 of the 306 CPU-minutes: function 139 (13 runs), snr
+65 (10 parameter sets), agreement 53 and startup 20. ngspice's rusage over the first 400 ns of the function run puts
+90% of its time in device evaluation, and the clock generator holds 286 of the column's 541 transistors.
+
+We tried the following on the function deck at tt and vin = 0.01 V, against a run at reltol 1e-4 (1563 CPU-seconds,
+9.013 mV decoded), and took none of them in:
+- reltol 2e-3: 475 against 644 CPU-seconds, decoded within 0.01 mV of the 1e-4 run. At ss_cold it moved
+  chop_before_phi2 from 4.34 to 4.19 ns, and one mismatch sample stopped on a time step too small.
+- Trapezoidal integration: 490 CPU-seconds, 0.36 mV from the 1e-4 decode, and 481 with a 500 ps step limit.
+- trtol 7 for the XSPICE devices: 565 CPU-seconds. At reltol 1e-3 it had stopped one mismatch sample before.
+- abstol 1e-9 and vntol 1e-5: 4% fewer iterations over 400 ns. The bypass option changed nothing.
+- Without the decimator's XSPICE devices, as a diagnostic only: 16% fewer time points. The RTL stays in the run.
+- The fit's column run with a 100 or 250 ps step limit: 223 and 204 against 262 CPU-seconds, but at 250 ps the fit's a
+  moved from 0.99958 to 0.99888 and bd from 0.49167 to 0.49035, where a fit at reltol 1e-4 gives 0.99930 and 0.49207.
+  The agreement needs the per-cycle terms within about 40 uV.
+- The settle deck with a 50 ps step limit: 73 against 77 CPU-seconds.
+- A shorter wait before rst. The operating point leaves the output common mode 573 mV (tt) and 459 mV (ss_cold) above
+  vcmo, because Cc has no DC path, and the 185 ns bring it within about 15 mV of its steady state. An initial
+  condition at the tt steady state still starts ss_cold 177 mV off.
+
+The remaining lever is the clock generator's transistor count, which is not changed here.

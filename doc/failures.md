@@ -345,7 +345,8 @@ and boosters at 11 uA a side without the 96 fF capacitors. All figures are from 
   (11 fF); an 11 fF capacitor turns 1 fC into 90 mV. Attempts, none taken in:
   1. The sharing switches back at 0.5u/1u: 77 mV at ff_hot.
   2. NMOS-only switches on the vbn side, where a PMOS stays off and only couples its gate: 0.8 mV at ff_hot on the
-     schematic, but 53, 78 and 124 mV at ff_hot, tt and ss_cold on the extracted core.
+     schematic, but 53, 78 and 124 mV at ff_hot, tt and ss_cold on the extracted core, and the schematic settle step
+     at ss_cold and 85 C went from 0.09 to about 0.6 %.
   3. The phi2 and phir switches on the vbn side of equal size (1u NMOS), so that their channel charge cancels: 67 mV at
      ss_cold on a hand-edited extracted netlist, and 66 mV with the vcmo-side switches four times larger.
   The extracted vbn-side plate carries about 8 fF of wiring to cmc, vbn, vcmo and the substrate beside Cr, and at
@@ -355,3 +356,12 @@ and boosters at 11 uA a side without the 96 fF capacitors. All figures are from 
   columns read both calibration levels as one word, the trim refused them, and the fpn command exited with no value,
   which the faults check counts as a crash rather than a catch. Fix: a column that the trim refuses keeps the
   nominal decode and is reported with its error.
+- **Agreement: the drawn core carries part of each decision into the next cycle.** At tt and vin = 0.17 V the model
+  drifts from the transistors by 0.3 mV a cycle and ends 38.4 mV off. Regressed on the bit of the step and the two
+  before it, the transistors' per-cycle steps carry -0.69 mV of the previous bit and +0.29 mV of the one before. The
+  schematic core carries +1.77 and +0.22 mV there, which is the pixel bus's charge sharing (its fit gives k = 0.016
+  and r = 0.12), and the model follows it within 7.35 mV. On the drawn core the fit's bus term comes out negative,
+  which no bus gives, so the model leaves the bus out and ramps. Both column runs at reltol 1e-4 gave the same terms
+  (-0.64 and +0.24 mV) and 24.7 mV, so the memory is the circuit's: about 2.5 mV of each 108 mV DAC step reaches the
+  state a cycle late, together with the drawn core's incomplete settling. Not fixed on this floor plan. The
+  agreement command prints the step terms of the transistors and the model at each corner.
