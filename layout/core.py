@@ -24,45 +24,45 @@ MP1   pmos 58   0.5  8  pfp vbp vdd vdd
 MP2   pmos 58   0.5  8  pfn vbp vdd vdd
 MQ1   pmos 42   0.35 4  outp pcgp pfp vdd
 MQ2   pmos 42   0.35 4  outn pcgn pfn vdd
-N.MR1 pmos 4    0.5  1  n_rtop vbp vdd vdd
+N.MR1 pmos 4    0.5  2  n_rtop vbp vdd vdd
 N.MR2 nmos 0.66 0.5  1  n_rtop vbnc n_ref vss
 N.MR3 nmos 0.75 1    1  n_ref vbn vss vss
-N.TP  pmos 9.5  0.5  1  n_tp vbp vdd vdd
+N.TP  pmos 9.5  0.5  5  n_tp vbp vdd vdd
 N.IP  pmos 2    0.13 1  n_ap nfp n_tp n_tp
 N.RP  pmos 2    0.13 1  n_bp n_ref n_tp n_tp
 N.DAP nmos 0.5  0.25 1  n_ap n_ap vss vss
-N.DBP nmos 0.5  1    1  n_bp n_bp vss vss
+N.DBP nmos 0.38 0.75 1  n_bp n_bp vss vss
 N.OAP nmos 1    0.25 1  n_cp n_ap vss vss
-N.OBP nmos 1    1    1  ncgp n_bp vss vss
+N.OBP nmos 0.75 0.75 1  ncgp n_bp vss vss
 N.PCP pmos 1.5  0.5  1  n_cp n_cp vdd vdd
 N.POP pmos 1.5  0.5  1  ncgp n_cp vdd vdd
-N.TN  pmos 9.5  0.5  1  n_tn vbp vdd vdd
+N.TN  pmos 9.5  0.5  5  n_tn vbp vdd vdd
 N.IN  pmos 2    0.13 1  n_an nfn n_tn n_tn
 N.RN  pmos 2    0.13 1  n_bn n_ref n_tn n_tn
 N.DAN nmos 0.5  0.25 1  n_an n_an vss vss
-N.DBN nmos 0.5  1    1  n_bn n_bn vss vss
+N.DBN nmos 0.38 0.75 1  n_bn n_bn vss vss
 N.OAN nmos 1    0.25 1  n_cn n_an vss vss
-N.OBN nmos 1    1    1  ncgn n_bn vss vss
+N.OBN nmos 0.75 0.75 1  ncgn n_bn vss vss
 N.PCN pmos 1.5  0.5  1  n_cn n_cn vdd vdd
 N.PON pmos 1.5  0.5  1  ncgn n_cn vdd vdd
-P.MR1 pmos 2.5  0.5  1  p_ref vbp vdd vdd
+P.MR1 pmos 2.5  0.5  2  p_ref vbp vdd vdd
 P.MR2 pmos 2    0.25 1  p_rbot vbpc p_ref vdd
 P.MR3 nmos 1.2  1    1  p_rbot vbn vss vss
-P.TP  nmos 3.3  1    1  p_tp vbn vss vss
+P.TP  nmos 3.3  1    2  p_tp vbn vss vss
 P.IP  nmos 1.2  0.13 1  p_ap pfp p_tp vss
 P.RP  nmos 1.2  0.13 1  p_bp p_ref p_tp vss
 P.DAP pmos 1.6  0.25 1  p_ap p_ap vdd vdd
 P.DBP pmos 0.8  0.5  1  p_bp p_bp vdd vdd
-P.OAP pmos 3.2  0.25 1  p_cp p_ap vdd vdd
+P.OAP pmos 3.2  0.25 2  p_cp p_ap vdd vdd
 P.OBP pmos 1.6  0.5  1  pcgp p_bp vdd vdd
 P.NCP nmos 0.5  0.5  1  p_cp p_cp vss vss
 P.NOP nmos 0.5  0.5  1  pcgp p_cp vss vss
-P.TN  nmos 3.3  1    1  p_tn vbn vss vss
+P.TN  nmos 3.3  1    2  p_tn vbn vss vss
 P.IN  nmos 1.2  0.13 1  p_an pfn p_tn vss
 P.RN  nmos 1.2  0.13 1  p_bn p_ref p_tn vss
 P.DAN pmos 1.6  0.25 1  p_an p_an vdd vdd
 P.DBN pmos 0.8  0.5  1  p_bn p_bn vdd vdd
-P.OAN pmos 3.2  0.25 1  p_cn p_an vdd vdd
+P.OAN pmos 3.2  0.25 2  p_cn p_an vdd vdd
 P.OBN pmos 1.6  0.5  1  pcgn p_bn vdd vdd
 P.NCN nmos 0.5  0.5  1  p_cn p_cn vss vss
 P.NON nmos 0.5  0.5  1  pcgn p_cn vss vss
@@ -89,7 +89,7 @@ C.S8P pmos 4    0.13 1  rbn phirb cmc vdd
 CAPACITORS = {
     "CSP": (4, "stp", "sbp"), "CSN": (4, "stn", "sbn"),
     "CIP": (4, "vgp", "fbp"), "CIN": (4, "vgn", "fbn"),
-    "N.CCP": (3, "ncgp", "vss"), "N.CCN": (3, "ncgn", "vss"),
+    "N.CCP": (4, "ncgp", "vss"), "N.CCN": (4, "ncgn", "vss"),
     "P.CCP": (3, "pcgp", "vss"), "P.CCN": (3, "pcgn", "vss"),
     "C.CCP": (4, "outp", "cmc"), "C.CCN": (4, "outn", "cmc"),
     "C.CRP": (2.7, "rtp", "rbp"), "C.CRN": (2.7, "rtn", "rbn"),
@@ -182,14 +182,20 @@ def single(*names):
 
 def mos_row(name, items):
     row = Row(name, "Metal2")
-    x, wells, bulk, strap = 0.0, {}, None, (None, None)
+    x, wells, well, strap = 0.0, [], None, (None, None)
     for item in items:
-        well = item[1] if item[0] == "ntap" else item[7] if item[0] == "pmos" else None
-        if well and bulk and well != bulk:
-            x += 3.0
-        bulk = well or bulk
-        if item[0] in ("ptap", "ntap"):
-            place(row.cell, item[0] + "1", x, 0, {"w": "1u", "l": "1u"})
+        kind = item[0]
+        # A well runs over neighbours on its own net and ends at NMOS, at a substrate tap or at another well. Wells
+        # on other nets keep 3 um apart, and substrate devices keep 1 um more from a well on either side.
+        region = item[1] if kind == "ntap" else item[7] if kind == "pmos" else None
+        if region != well:
+            if x > 0:
+                x += 3.0 if region and well else 1.0
+            if region:
+                wells.append([region, None])
+            well = region
+        if kind in ("ptap", "ntap"):
+            place(row.cell, kind + "1", x, 0, {"w": "1u", "l": "1u"})
             rect("Metal1", x + 0.35, 0.35, x + 0.65, 0.65, row.cell)
             row.stubs.append((x + 0.5, 0.5, item[1]))
             right, height = 1.0, 1.0
@@ -200,10 +206,10 @@ def mos_row(name, items):
             strap = (item[5], end)
         if well:
             box = db.DBox(x - 0.6, -0.54, x + right, height)
-            wells[well] = wells.get(well, box) + box
+            wells[-1][1] = box if wells[-1][1] is None else wells[-1][1] + box
         row.height = max(row.height, height)
         x += right + 1.0
-    for box in wells.values():
+    for _, box in wells:
         rect("NWell", box.left - 0.5, box.bottom - 0.5, box.right + 0.5, box.top + 0.5, row.cell)
     return row
 
@@ -230,19 +236,27 @@ def cap_row(name, names, pitch):
 
 
 # FLOOR PLAN
-# Bottom to top: boosters, the sources with their cascodes, loop capacitors, the sinks with theirs, the input pair
-# with the booster inputs that sense its drains, then the Cs and Ci array. The sources sit on the boosters because
-# the PMOS booster senses their drains.
-sensors = ["N.IP", "N.RP", "N.IN", "N.RN"]
-nmos = [name for name in devices if name[:2] in ("N.", "P.") and devices[name][0] == "nmos"]
-pmos = [name for name in devices if name[:2] in ("N.", "P.") and devices[name][0] == "pmos" and name not in sensors]
+# Bottom to top: the PMOS booster, the sources with their cascodes, loop capacitors, the sinks with theirs, the NMOS
+# booster, the input pair, then the Cs and Ci array. Each booster lies in one row beside the cascodes that it drives
+# and the node that it senses. Along its row each side runs round its own loop, output mirror, input pair, diode
+# mirror and second mirror, so that only the output net spans the side, and the replica sits between the sides.
+# Every booster device is one to two um tall, so that no stub in the row is longer than its channel needs.
+BOOST_N = [("ntap", "vdd"), "N.POP", "N.PCP", ("ptap", "vss"), "N.OAP", "N.DAP", ("ntap", "vdd"), "N.TP",
+           ("ntap", "n_tp"), "N.IP", "N.RP", ("ptap", "vss"), "N.DBP", "N.OBP", "N.MR3", "N.MR2", "N.OBN", "N.DBN",
+           ("ntap", "n_tn"), "N.RN", "N.IN", ("ntap", "vdd"), "N.TN", ("ptap", "vss"), "N.DAN", "N.OAN",
+           ("ntap", "vdd"), "N.PCN", "N.PON", "N.MR1"]
+BOOST_P = [("ptap", "vss"), "P.NOP", "P.NCP", ("ntap", "vdd"), "P.OAP", "P.DAP", ("ptap", "vss"), "P.IP", "P.TP",
+           "P.RP", ("ntap", "vdd"), "P.DBP", "P.OBP", "P.MR1", "P.MR2", "P.OBN", "P.DBN", ("ptap", "vss"), "P.MR3",
+           "P.RN", "P.TN", "P.IN", ("ntap", "vdd"), "P.DAN", "P.OAN", ("ptap", "vss"), "P.NCN", "P.NON"]
+
+
+def booster(order):
+    return [item if isinstance(item, tuple) else devices[item] for item in order]
+
+
 switches = [name for name in devices if name.startswith("C.")]
-half = len(nmos) // 2
 rows = [
-    mos_row("boost_p", [("ntap", "vdd")] + single(*pmos[:len(pmos) // 2]) + [("ntap", "vdd")]
-            + single(*pmos[len(pmos) // 2:]) + [("ntap", "vdd")]),
-    mos_row("boost_n", [("ptap", "vss")] + single(*nmos[:half]) + [("ptap", "vss")] + single(*nmos[half:])
-            + [("ptap", "vss")]),
+    mos_row("boost_p", booster(BOOST_P)),
     mos_row("sources", [("ntap", "vdd")] + matched("MP1", "MP2") + [("ntap", "vdd")] + matched("MQ1", "MQ2")
             + [("ntap", "vdd")] + single(*(name for name in switches if devices[name][0] == "pmos"))
             + [("ntap", "vdd")] + single("MT") + [("ntap", "vdd")]),
@@ -250,8 +264,8 @@ rows = [
     mos_row("sinks", [("ptap", "vss")] + matched("MS1", "MS2") + [("ptap", "vss")] + matched("MC1", "MC2")
             + matched("MN1", "MN2") + [("ptap", "vss")]
             + single(*(name for name in switches if devices[name][0] == "nmos")) + [("ptap", "vss")]),
-    mos_row("input_pair", [("ntap", "tail")] + matched("M1", "M2") + [("ntap", "tail"), ("ntap", "n_tp")]
-            + single("N.IP", "N.RP") + [("ntap", "n_tn")] + single("N.IN", "N.RN")),
+    mos_row("boost_n", booster(BOOST_N)),
+    mos_row("input_pair", [("ntap", "tail")] + matched("M1", "M2") + [("ntap", "tail")]),
 ]
 rows += [cap_row(f"array{index}", [LETTERS[letter] for letter in line], 6.0)
          for index, line in enumerate(reversed(ARRAY))]
@@ -325,7 +339,9 @@ for row in rows:
         track = base + line * PITCH
         levels.setdefault(net, []).append(track)
         rect("Metal3", left, track - 0.15, end, track + 0.15)
-        if net in spines:
+        # A capacitor's own Metal4 stub on the spine already joins the track, and a second via there would merge.
+        if net in spines and not any(row.stub_layer == "Metal4" and name == net and abs(x - spines[net][0]) < 0.4
+                                     for x, _, name in row.stubs):
             square("Via3", spines[net][0], track, 0.095)
         if net in PORTS and net not in labelled:
             labelled.add(net)

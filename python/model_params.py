@@ -50,25 +50,26 @@ def kit():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
-def deck(source, setting, params):
-    """A project deck with signoff's models and drawn core, the schematic cells and the kit's cells."""
+def deck(source, setting, params, includes=()):
+    """A project deck with signoff's models and drawn core, the schematic cells, the kit's cells and any includes."""
     lines = (ROOT / source).read_text().splitlines()
     body = [re.sub(r"^\.include\s+(\S+)", lambda match: f".include {ROOT / match[1]}", line, flags=re.I)
             for line in lines[1:]]
     head = [lines[0], f".include {setting['header']}", f".include {setting['netlist']}",
             f".include {kit() / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}"]
     head += [f".include {ROOT / 'spice' / cell}.spice" for cell in SCHEMATIC_CELLS]
+    head += [f".include {path}" for path in includes]
     end = body.index(".end") if ".end" in body else len(body)
     # Later .param lines win, so the run's own values go last.
     return "\n".join(head + body[:end] + [f".param {name}={value}" for name, value in params.items()] + [".end", ""])
 
 
-def simulate(folder, source, setting, params=None):
+def simulate(folder, source, setting, params=None, includes=()):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(deck(source, setting, params or {}))
+    (folder / "run.sp").write_text(deck(source, setting, params or {}, includes))
     osdi = kit() / "libs.tech/ngspice/osdi"
     # Decks include each other by paths from the project's root.
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
