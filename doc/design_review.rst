@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
 A second reading of the plan and the specification added case S1. The chopper and the noise method were reviewed
-in a second round (R15 to R19), a third round on the drawn core added R20 to R26, and a reading of the first column and its runs found cases L1 to L12. Each finding is kept below with its failing case,
+in a second round (R15 to R19), a third round on the drawn core added R20 to R26, a fourth round on its wiring found R27 to R31, of which only R27
+is kept below so far, and a reading of the first column and its runs found cases L1 to L12. Each finding is kept below with its failing case,
 its severity, the fix now in the design, and the bench, test or run that covers it. Where the covering part is not
 built yet, the entry names the part that will carry it, and signoff/pending lists that part.
 
@@ -189,15 +190,16 @@ built yet, the entry names the part that will carry it, and signoff/pending list
      - The boosters cross over at 80 to 112 MHz, below the main loop, so only the settle row's long window covers the
        doublet.
      - minor
-     - The settle row reads the error from the close of the window to 48 ns after the step. On the extracted core the
-       boosters ring at about 140 MHz, and that tail is what misses the row.
+     - The settle row reads the error from the close of the window to 48 ns after the step, so a doublet tail or a
+       booster ring misses the row.
      - settle bench; signoff/pending
    * - L6
      - The stability bench built its own copy of the core, so a change to core.spice or the drawn core never reached
        the phase margin row, and the settle bench defined a second sampler.
      - serious
      - The integrating and holding loops are broken at the core cell's own outputs, with the choppers in the loop,
-       on the extracted core. The booster and CMFB loops stay on the blocks. Every bench uses benches/sampler.inc.
+       on the extracted core. The booster and CMFB loops are opened at their gates inside the core's netlist. Every
+       bench uses benches/sampler.inc.
      - stability bench, rows phase_margin, cm_phase_margin, booster_n_phase_margin and booster_p_phase_margin
    * - L7
      - After reset the first decision is taken on a zero state, and in one slow-corner run d settled 0.2 ns before
@@ -295,3 +297,8 @@ built yet, the entry names the part that will carry it, and signoff/pending list
      - minor
      - The CI run's CPU time is recorded in the README with its split.
      - README, section on run times (clean-clone CI run of 4e4c4e7)
+   * - R27
+     - The boosters' own poles fell onto their crossover with the drawn wiring on their nodes.
+     - serious
+     - Each booster is one compact row beside its cascodes.
+     - stability bench, booster rows per phase on the extracted core

@@ -1,5 +1,6 @@
 """Loop gains of the integrator, the CMFB and both boosters, each opened inside the core that signoff gives."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -30,7 +31,7 @@ def subcircuits(text):
     """name: (ports, element lines as word lists)"""
     cells, name = {}, None
     for line in text.splitlines():
-        words = line.split()
+        words = re.split(r"\s[;$]", line)[0].split()
         if not words or words[0][0] in "*$;":
             continue
         if words[0][0] == "+":
@@ -54,7 +55,7 @@ def model_of(words):
 
 
 def flatten(cells, name, nets=None, prefix=""):
-    """Elements of a cell with its own subcircuits expanded, inner nets named INSTANCE_NET as the extraction names them."""
+    """The cell's elements with its own subcircuits expanded and inner nets named INSTANCE_NET, as extracted."""
     ports, body = cells[name]
     nets = nets if nets is not None else {port: port for port in ports}
     flat = []

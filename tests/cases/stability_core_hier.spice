@@ -8,7 +8,7 @@ XMQ1 outp pcgp pfp vdd sg13_lv_pmos w=42u l=0.35u ng=4
 XMQ2 outn pcgn pfn vdd sg13_lv_pmos w=42u l=0.35u ng=4
 .ends ota
 .subckt boost_n fp fn cgp cgn vss
-XOBP cgp bp vss vss sg13_lv_nmos w=0.75u l=0.75u
+XOBP cgp bp vss vss sg13_lv_nmos w=0.75u l=0.75u   ; output mirror
 XDBP bp bp vss vss sg13_lv_nmos w=0.38u l=0.75u
 XCCP cgp vss cap_cmim w=4u l=4u
 .ends boost_n

@@ -59,41 +59,41 @@ order; such a column keeps the nominal decode, and the fpn bench reports its err
 
 ## Performance
 
-The decoded-input table below comes from the clean-clone CI run of commit fe1bce2, before the faster integrator. The
-figure table comes from the clean-clone CI run of commit 4e4c4e7 on 2026-12-23, with the faster integrator and
-boost_n at 9 uA a side (core simulated from its drawn and extracted layout, other blocks schematic). The plots were
-not regenerated for either run.
+Both tables below come from the clean-clone CI run of commit c2340d9 on 2026-12-24, with each booster drawn in one
+row beside its cascodes (core simulated from its drawn and extracted layout, other blocks schematic). The plots were
+not regenerated for that run, except the layout.
 
 Decoded input of one 128-cycle conversion through the decimator RTL, before trim (function bench, extracted core):
 
 | vin (mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -150 | -150.24 | -149.01 | -150.19 |
-| 10 | 8.74 | 8.09 | 8.07 |
-| 170 | 168.05 | 167.51 | 166.74 |
+| -150 | -150.14 | -149.13 | -150.14 |
+| 10 | 8.78 | 8.23 | 8.62 |
+| 170 | 168.39 | 168.68 | 167.71 |
 
-The worst error is 0.82% of full scale (ff_hot, 170 mV), and four mismatch samples at tt and 170 mV read 0.29 to
-0.72%. The offset of about -1.5 mV is common to the pixel and calibration paths, which the two-point trim removes.
+The worst error is 0.57% of full scale (ff_hot, 170 mV), and four mismatch samples at tt and 170 mV read 0.40 to
+0.65%. The errors are common to the pixel and calibration paths, which the two-point trim removes.
 
 | figure | value | condition | source |
 |---|---|---|---|
-| OTA DC gain over +-0.3 V differential output | 66.7 dB or more | worst at ss_cold, 85 C | extracted |
-| phase margin, integrating and holding loops (in phir and before it) | 55.2 degrees or more | worst at ss_cold, -20 C | extracted |
-| CMFB loop phase margin | 93.1 degrees or more | | schematic |
-| booster loop phase margins | 53.3 degrees or more (boost_n), 64.3 or more (boost_p) | | schematic |
-| integrator settling, largest step after a swap | 0.47 to 1.82% at the window close; 0.0069 to 0.086% on the schematic | row missed extracted, see below | extracted and schematic |
-| input-referred noise of one conversion at OSR 1000 | 33.3 to 37.7 uV rms | 85 C, estimate from .noise and sampled kTC | extracted |
-| column power at tt | 499.3 uW | decimator aside | extracted |
+| OTA DC gain over +-0.3 V differential output | 66.5 dB or more | worst at ss_cold, 85 C | extracted |
+| phase margin, integrating and holding loops (in phir and before it) | 61.4 degrees or more | worst at ss_cold, -20 C | extracted |
+| CMFB loop phase margin | 96.5 degrees or more | | extracted |
+| booster loop phase margins, differential and common mode in each phase | 50.7 degrees or more (boost_n), 57.1 or more (boost_p) | worst at ff_hot, -20 C | extracted |
+| booster crossover over the integrating loop's | 1.41 or more (boost_n), 1.27 or more (boost_p) | worst at ss_cold, -20 C | extracted |
+| integrator settling, largest step after a swap | 0.084 to 0.90% at the window close | row missed at ss_cold and at 85 C, see below | extracted |
+| input-referred noise of one conversion at OSR 1000 | 32.8 to 37.1 uV rms | 85 C, estimate from .noise and sampled kTC | extracted |
+| column power at tt | 496.3 uW | decimator aside | extracted |
 | first conversion after power-up | 0.53% of full scale or less | 64 cycles | extracted |
-| output common mode at the first decision | 4.7 to 116 mV | row missed at tt and ff_hot | extracted |
-| SNR at OSR 1000, 64 inputs | 76.7 to 83.1 dB | every corner and temperature | model |
-| FPN after two-point trim, 30 columns | 0.0035, 0.0018, 0.0010% rms at -0.16, 0.01, 0.16 V | tt | model |
-| FPN before trim, mid-scale | 0.0036% rms | tt | model |
-| agreement of the model with a forced bitstream | 38.4 mV at tt, 26.5 mV at ss_cold, 69.4 mV at ff_hot | row missed, see below | model against extracted |
+| output common mode at the first decision | 9.2 to 96.6 mV | row missed at tt and ff_hot | extracted |
+| SNR at OSR 1000, 64 inputs | 81.0 to 83.2 dB | every corner and temperature | model |
+| FPN after two-point trim, 30 columns | 0.0037, 0.0018, 0.0009% rms at -0.16, 0.01, 0.16 V | tt | model |
+| FPN before trim, mid-scale | 0.0029% rms | tt | model |
+| agreement of the model with a forced bitstream | 6.8 mV at tt, 27.8 mV at ss_cold, 1.9 mV at ff_hot | row missed at tt and ss_cold, see below | model against extracted |
 | decimator in the stock OpenROAD flow | setup slack 2.53 and 4.55 ns, hold 0.36 and 0.12 ns, no route or antenna violation | slow and fast corners, 15 ns with 5% derate | flow |
 
-The noise estimate is dominated by the charge that each swap moves with the OTA input capacitance (616 to
-861 uV2 of the 1112 to 1422 uV2 at OSR 1000); the chopped flicker part is about 4 uV2.
+The noise estimate is dominated by the charge that each swap moves with the OTA input capacitance (590 to
+823 uV2 of the 1078 to 1376 uV2 at OSR 1000); the chopped flicker part is about 4 uV2.
 
 The plots are generated by `make plots` (python/plots.py) from a sign-off run's folder.
 
@@ -137,13 +137,12 @@ CMOS Image Sensors". It departs from it as follows.
 
 ## Limits and open items
 
-- The settling row is missed on the drawn core (0.47 to 1.82% against 0.2%) and met on the schematic with more than
-  50% margin (0.086% or less). On the extracted core the step swings back by about 1.5% near 150 MHz; the present
-  floor plan puts 9 to 19 fF of wiring on each booster's internal nodes, and the row needs the hand-drawn floor plan.
-- The output common mode at the first decision is 116 mV off at ff_hot and 54.4 mV at tt against 20 mV.
-- The column draws 499.3 uW at tt against 500 uW, with little room.
-- The model's agreement row is missed at every corner (26.5 to 69.4 mV), and the low calibration slope at ss_cold
-  and 27 C (1.555). The column fit's leakage at ss_cold differs from the block hold run's by 0.35 to 0.76% a cycle.
+- The settling row is missed on the drawn core at ss_cold and at 85 C (0.084 to 0.90% against 0.2%). The step
+  settles as a clean exponential, too slowly (tau 1.36 ns at ss_cold and 85 C).
+- The output common mode at the first decision is 96.6 mV off at ff_hot and 37.7 mV at tt against 20 mV.
+- The column draws 496.3 uW at tt against 500 uW, with little room.
+- The model's agreement row is missed at tt (6.8 mV) and ss_cold (27.8 mV). At ss_cold the column fit's leakage
+  (0.9958) differs from the transistors' (1.0000).
 - The fpn command takes its leakage from the OTA's DC gain rather than the column fit, to stay within seconds a
   sample, so its columns leak less than the fitted column.
 - signoff/pending holds each open row with its best figure and its attempts.

@@ -322,13 +322,18 @@ and boosters at 11 uA a side without the 96 fF capacitors. All figures are from 
   small capacitor on its output (25 and 14 fF). The gain at the swing ends at ss_cold and 85 C, 63.8 dB on the
   extracted core, came back with longer cascodes (NMOS 18u/0.75u, PMOS 42u/0.35u) and boost_n's output mirror at
   L = 1 um. Cc went down to 4u and Cr to 2.7u, since the holding loop no longer needs the load.
-- **Extracted step rings near 150 MHz.** On the extracted core the settle step at ss_cold and 85 C swings back by
-  1.5% after it has reached 0.8% and rings out over about 10 ns, while the schematic settles cleanly. Likely cause,
-  read from the extraction and not yet shown by a run: the present floor plan puts 9 to 19 fF of wiring on each booster's internal nodes (ap, bp, cp, tail, ref), several
-  times their device capacitance, which would pull the boosters' mirror poles down toward their crossover. The
-  stability bench runs the boosters on their schematic with the core nets' wiring only, so it cannot see this. Not
-  fixed here: the hand-drawn floor plan places each booster beside its cascodes, and the booster loops then need their
-  internal wiring in the bench as well.
+- **Extracted step rings near 150 MHz.** On the extracted core the settle step at ss_cold and 85 C swung back by
+  1.5% after it had reached 0.8% and rang out over about 10 ns, while the schematic settled cleanly. With the loops
+  opened at the cascode gates inside the extracted netlist, boost_n kept 35 to 39 degrees at tt against 45 (stability
+  bench, extracted core), where the
+  stability bench had passed it, because that bench ran the boosters as schematic blocks with wiring on the OTA's
+  nets only. Cause: the floor plan spread each booster over three rows and put 8.5 to 18.6 fF of wiring on its mirror,
+  tail and reference nodes, and leaving out only those capacitors gave 53 to 57 degrees. Fix: each booster is one row
+  of devices one to two um tall, boost_p under the sources and boost_n between the sinks and the input pair, which
+  brings those nodes to 3 to 8 fF. The drawn ncgp then carries less wiring, so boost_n's capacitors went from 3u to
+  4u, and its output mirror from L = 1 um to 0.75 um for the remaining margin. The stability bench now opens every
+  loop inside the core's netlist. A second row order (41.5 degrees) and a 0.5 um mirror (1 dB less gain at ss_cold
+  and 85 C) were not kept. The step now settles without a ring, but too slowly for the settling row.
 - **Power 515 uW with the faster integrator.** The power bench at tt read 515.5 uW against 500. The rise had been put
   down to the OTA and the boosters' tails at the operating point, which left 90 uW unexplained. Split by block in
   the transient at tt, the two boosters draw 73 and 76 uA, not the 53 uA of their tails: each side carries its tail
