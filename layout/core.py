@@ -238,8 +238,9 @@ def cap_row(name, names, pitch):
 # FLOOR PLAN
 # Bottom to top: the PMOS booster, the sources with their cascodes, loop capacitors, the sinks with theirs, the NMOS
 # booster, the input pair, then the Cs and Ci array. Each booster lies in one row beside the cascodes that it drives
-# and the node that it senses. Along its row each side runs round its own loop, output mirror, input pair, diode
-# mirror and second mirror, so that only the output net spans the side, and the replica sits between the sides.
+# and the node that it senses. Along its row each side runs round its own loop, from the PMOS mirror through the
+# NMOS mirror, the tail and the input pair to the output mirror, so that only the output net spans the side, and the
+# replica sits between the sides.
 # Every booster device is one to two um tall, so that no stub in the row is longer than its channel needs.
 BOOST_N = [("ntap", "vdd"), "N.POP", "N.PCP", ("ptap", "vss"), "N.OAP", "N.DAP", ("ntap", "vdd"), "N.TP",
            ("ntap", "n_tp"), "N.IP", "N.RP", ("ptap", "vss"), "N.DBP", "N.OBP", "N.MR3", "N.MR2", "N.OBN", "N.DBN",
