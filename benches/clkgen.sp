@@ -25,7 +25,7 @@ Xdut clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db chop1 chop2 chop1d 
 .nodeset v(chop1d)=1.2 v(chop1db)=0 v(chop2d)=0 v(chop2db)=1.2 v(phir)=0 v(phirb)=1.2
 .nodeset v(xdut.skew1)=0 v(xdut.skew2)=0 v(xdut.skew3)=0 v(xdut.skew4)=1.2
 .nodeset v(xdut.t1)=0 v(xdut.a1)=1.2 v(xdut.cd1)=0 v(xdut.cd2)=0
-.nodeset v(xdut.late1)=0 v(xdut.late2)=0 v(xdut.late3)=0 v(xdut.late4)=0 v(xdut.late)=0
+.nodeset v(xdut.late1)=1.2 v(xdut.late2)=0 v(xdut.late3)=1.2 v(xdut.late)=0
 .nodeset v(xdut.taken)=1.2 v(xdut.hold)=1.2 v(xdut.released)=0 v(rsts)=1.2 v(rstsb)=0
 
 * LOADS

@@ -59,7 +59,7 @@ xicalsel calsel calsel_s vddb 0 sg13g2_inv_1
 * the delay lines with clk low, without which the operating point of clkgen alone failed at ss_cold
 .nodeset v(xcol.xclk.skew1)=0 v(xcol.xclk.skew2)=0 v(xcol.xclk.skew3)=0 v(xcol.xclk.skew4)=1.2
 .nodeset v(xcol.xclk.t1)=0 v(xcol.xclk.a1)=1.2 v(xcol.xclk.cd1)=0 v(xcol.xclk.cd2)=0
-.nodeset v(xcol.xclk.late1)=0 v(xcol.xclk.late2)=0 v(xcol.xclk.late3)=0 v(xcol.xclk.late4)=0 v(xcol.xclk.late)=0
+.nodeset v(xcol.xclk.late1)=1.2 v(xcol.xclk.late2)=0 v(xcol.xclk.late3)=1.2 v(xcol.xclk.late)=0
 * the reset synchroniser and the comparator's output latch, both held by rst
 .nodeset v(xcol.xclk.taken)=1.2 v(xcol.xclk.hold)=1.2 v(xcol.xclk.released)=0 v(xcol.rsts)=1.2 v(xcol.rstsb)=0
 .nodeset v(xcol.xcmp.run)=0 v(xcol.xcmp.force)=1.2 v(d)=0 v(db)=1.2

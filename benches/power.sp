@@ -10,6 +10,16 @@ Dercol power: whole column converting, decimator aside
 * COLUMN
 xcol vpix vrin vcallo vcalhi vrefp vrefn vcmi vcmo iref clk rst cal calsel d db vdd 0 column
 
+* NEXT STAGE
+* The decimator takes d into a kit flip-flop's D input, and db reaches one kit gate input. The wire to the
+* decimator adds 10 fF on d and 5 fF on db beside the column's own 3 fF. The decimator's cells and their clock
+* driver are on the drivers' supply, left out of the column's power.
+xiqclk qclk clk_s vddb 0 sg13g2_inv_1
+xnextd q qclk d vddb vddb 0 sg13g2_dfrbpq_1
+xnextdb qb db vddb 0 sg13g2_inv_1
+xwd d 0 cparasitic c=10f
+xwdb db 0 cparasitic c=5f
+
 * SOLVER
 * reltol 1e-3 halves the run time; at tt and vin = 0.01 V it gave the same 128 bits as 1e-4
 .option reltol=1e-3

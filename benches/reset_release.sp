@@ -32,7 +32,7 @@ xirst_late rst_late rst_late_s vddb 0 sg13g2_inv_1
 .nodeset v(xlate.chop1d)=1.2 v(xlate.chop1db)=0 v(xlate.chop2d)=0 v(xlate.chop2db)=1.2 v(xlate.phir)=0 v(xlate.phirb)=1.2
 .nodeset v(xlate.xclk.skew1)=0 v(xlate.xclk.skew2)=0 v(xlate.xclk.skew3)=0 v(xlate.xclk.skew4)=1.2
 .nodeset v(xlate.xclk.t1)=0 v(xlate.xclk.a1)=1.2 v(xlate.xclk.cd1)=0 v(xlate.xclk.cd2)=0
-.nodeset v(xlate.xclk.late1)=0 v(xlate.xclk.late2)=0 v(xlate.xclk.late3)=0 v(xlate.xclk.late4)=0 v(xlate.xclk.late)=0
+.nodeset v(xlate.xclk.late1)=1.2 v(xlate.xclk.late2)=0 v(xlate.xclk.late3)=1.2 v(xlate.xclk.late)=0
 .nodeset v(xlate.xclk.taken)=1.2 v(xlate.xclk.hold)=1.2 v(xlate.xclk.released)=0 v(xlate.rsts)=1.2 v(xlate.rstsb)=0
 .nodeset v(xlate.xcmp.run)=0 v(xlate.xcmp.force)=1.2 v(d_late)=0 v(db_late)=1.2
 

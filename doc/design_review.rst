@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
 A second reading of the plan and the specification added case S1. The chopper and the noise method were reviewed
 in a second round (R15 to R19), a third round on the drawn core added R20 to R26, a fourth round on its wiring found R27 to R31, of which only R27
-is kept below so far, and a reading of the first column and its runs found cases L1 to L12. Each finding is kept below with its failing case,
+is kept below so far, a reading of the first column and its runs found cases L1 to L12, and a power run with the bit's next stage found L13. Each finding is kept below with its failing case,
 its severity, the fix now in the design, and the bench, test or run that covers it. Where the covering part is not
 built yet, the entry names the part that will carry it, and signoff/pending lists that part.
 
@@ -245,11 +245,16 @@ built yet, the entry names the part that will carry it, and signoff/pending list
        were kicked by the state just before the input chopper opened, and the column lost 0.8% of its state a cycle
        at tt and 1.2% at ff_hot.
      - serious
-     - clkgen makes phir, which starts one delay cell after the chop flip-flop's clock, once the input chopper has
-       opened, and ends with phi1. The column drives the core's phi1 pins, which reach only the refresh switches,
+     - clkgen makes phir, which starts a fixed delay after phi1 rises, once the chop swap has ended, and ends with
+       phi1. The column drives the core's phi1 pins, which reach only the refresh switches,
        with it, and the settle and referral benches do the same.
-     - clkgen bench (phir in the phi1 family of gap_12_ns, refresh_after_break_ns printed); agreement and snr
+     - clkgen bench (phir in the phi1 family of gap_12_ns, refresh_after_swap_ns printed); agreement and snr
        commands through the fitted leakage; doc/failures.md
+   * - L13
+     - The power bench left the bit's next stage and the clock wiring out, and read 496 instead of 512 uW.
+     - minor
+     - A long-channel phir delay and quarter-current cascode-bias branches.
+     - power bench with those loads, row power
    * - R20
      - At ss, 1.08 V and -20 C the swap started 3.96 ns after the clk rise and the OTA was still recovering from it
        when phi2 opened.

@@ -57,7 +57,7 @@ XMCP xcore.cmc rstb scm vdd sg13_lv_pmos w=2u l=0.13u
 * clkgen's delay lines with clk low and its reset synchroniser held by rst, as in the column decks
 .nodeset v(xclk.skew1)=0 v(xclk.skew2)=0 v(xclk.skew3)=0 v(xclk.skew4)=1.2
 .nodeset v(xclk.t1)=0 v(xclk.a1)=1.2 v(xclk.cd1)=0 v(xclk.cd2)=0
-.nodeset v(xclk.late1)=0 v(xclk.late2)=0 v(xclk.late3)=0 v(xclk.late4)=0 v(xclk.late)=0
+.nodeset v(xclk.late1)=1.2 v(xclk.late2)=0 v(xclk.late3)=1.2 v(xclk.late)=0
 .nodeset v(xclk.taken)=1.2 v(xclk.hold)=1.2 v(xclk.released)=0 v(rsts)=1.2 v(rstsb)=0
 
 .option reltol=1e-3

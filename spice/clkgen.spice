@@ -80,13 +80,60 @@ Xchop2d chop2d chop2db vdd vss sg13g2_inv_2
 * phir runs from a fixed delay after phi1 rises to the end of phi1. The delay outlasts the swap at every corner,
 * so the CMFB's switches move only once both choppers have closed, and it does not pass through the flip-flop, so
 * the refresh also runs under reset.
-Xlate1 late1 cd2 vdd vss sg13g2_dlygate4sd3_1
-Xlate2 late2 late1 vdd vss sg13g2_dlygate4sd3_1
-Xlate3 late3 late2 vdd vss sg13g2_dlygate4sd3_1
-Xlate4 late4 late3 vdd vss sg13g2_dlygate4sd3_1
-Xlate5 late late4 vdd vss sg13g2_dlygate4sd1_1
+* The delay is two long-channel inverters, each charging the next one's gate through a 1.6 um channel, and two kit
+* inverters that square the edge. They take about a quarter of the energy of a chain of kit delay cells as long.
+* Long channels slow more when hot than the kit cells do, and phir starts 0.55 to 0.98 ns after the swap ends.
+XLN1 late1 cd2 vss vss sg13_lv_nmos w=0.15u l=1.6u   ; late1 falls as phi1 starts, and its fall sets the delay
+XLP1 late1 cd2 vdd vdd sg13_lv_pmos w=0.3u l=1.6u
+XLN2 late2 late1 vss vss sg13_lv_nmos w=0.15u l=1.6u
+XLP2 late2 late1 vdd vdd sg13_lv_pmos w=0.3u l=1.6u   ; late2 rises with it
+Xlate3 late3 late2 vdd vss sg13g2_inv_1
+Xlate4 late late3 vdd vss sg13g2_inv_1
 Xphirn phirn t1 late vdd vss sg13g2_nand2_1
 Xphir phir phirn vdd vss sg13g2_inv_1
 Xphirb phirb phir vdd vss sg13g2_inv_1
+
+
+* WIRE LOADS
+* Estimated from the kit's 0_1k wire-load table (sg13g2_stdcell liberty): 0.1 fF/um over the table's length for the
+* net's fanout, so 0.64, 1.45, 2.25 and 3.86 fF for a fanout of 1, 2, 3 and 5. The ports' wires are the column's.
+.param wfo1=0.64f wfo2=1.45f wfo3=2.25f wfo5=3.86f
+xwclkb clkb vss cparasitic c={wfo1}
+xwskew1 skew1 vss cparasitic c={wfo1}
+xwskew2 skew2 vss cparasitic c={wfo1}
+xwskew3 skew3 vss cparasitic c={wfo1}
+xwskew4 skew4 vss cparasitic c={wfo1}
+xwclkd clkd vss cparasitic c={wfo1}
+xwset1 set1 vss cparasitic c={wfo1}
+xwset2 set2 vss cparasitic c={wfo1}
+xwfb1 fb1 vss cparasitic c={wfo1}
+xwfb2 fb2 vss cparasitic c={wfo1}
+xwa1 a1 vss cparasitic c={wfo2}
+xwa2 a2 vss cparasitic c={wfo2}
+xwt1 t1 vss cparasitic c={wfo5}
+xwt2 t2 vss cparasitic c={wfo2}
+xwe1 e1 vss cparasitic c={wfo2}
+xwe2 e2 vss cparasitic c={wfo2}
+xwf1 f1 vss cparasitic c={wfo1}
+xwf2 f2 vss cparasitic c={wfo1}
+xwtaken taken vss cparasitic c={wfo1}
+xwclear clear vss cparasitic c={wfo1}
+xwhold hold vss cparasitic c={wfo1}
+xwreleased released vss cparasitic c={wfo3}
+xwcd1 cd1 vss cparasitic c={wfo1}
+xwcd2 cd2 vss cparasitic c={wfo2}
+xwq q vss cparasitic c={wfo1}
+xwqb qb vss cparasitic c={wfo2}
+xwc1set c1set vss cparasitic c={wfo1}
+xwc2set c2set vss cparasitic c={wfo1}
+xwfc1 fc1 vss cparasitic c={wfo1}
+xwfc2 fc2 vss cparasitic c={wfo1}
+xwc1a c1a vss cparasitic c={wfo1}
+xwc2a c2a vss cparasitic c={wfo1}
+xwlate1 late1 vss cparasitic c={wfo1}
+xwlate2 late2 vss cparasitic c={wfo1}
+xwlate3 late3 vss cparasitic c={wfo1}
+xwlate late vss cparasitic c={wfo1}
+xwphirn phirn vss cparasitic c={wfo1}
 
 .ends clkgen

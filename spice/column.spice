@@ -109,5 +109,23 @@ xcw8 inp vss cparasitic c=2f
 xcw9 inn vss cparasitic c=2f
 xcw10 fbp vss cparasitic c=3f
 xcw11 fbn vss cparasitic c=3f
+* the phase and reset lines from clkgen to the switches, the core and the comparator, as the clkgen bench takes them
+xcwp1 phi1 vss cparasitic c=10f
+xcwp2 phi1d vss cparasitic c=10f
+xcwp3 phi1db vss cparasitic c=10f
+xcwp4 phi2 vss cparasitic c=10f
+xcwp5 phi2b vss cparasitic c=10f
+xcwp6 phi2d vss cparasitic c=10f
+xcwp7 phi2db vss cparasitic c=10f
+xcwp8 phir vss cparasitic c=10f
+xcwp9 phirb vss cparasitic c=10f
+xcwp10 chop1 vss cparasitic c=10f
+xcwp11 chop2 vss cparasitic c=10f
+xcwp12 chop1d vss cparasitic c=10f
+xcwp13 chop1db vss cparasitic c=10f
+xcwp14 chop2d vss cparasitic c=10f
+xcwp15 chop2db vss cparasitic c=10f
+xcwp16 rsts vss cparasitic c=10f
+xcwp17 rstsb vss cparasitic c=10f
 
 .ends column

@@ -35,4 +35,22 @@ Xbufb setb outb vdd vss sg13g2_inv_1
 Xsetp outp setb outn force vdd vss sg13g2_nor3_1
 Xsetn outn seta run outp vdd vss sg13g2_a21oi_1
 
+
+* WIRE LOADS
+* Estimated from the kit's 0_1k wire-load table (sg13g2_stdcell liberty): 0.1 fF/um over the table's length for the
+* net's fanout, counting each gate and each drain or source beyond the first, so 0.64, 1.45, 2.25 and 3.86 fF for
+* a fanout of 1, 2, 3 and 5. The two sides of the latch carry the same. The ports' wires are the column's.
+.param wfo1=0.64f wfo2=1.45f wfo3=2.25f wfo5=3.86f
+xwtail tail vss cparasitic c={wfo2}
+xwfoot foot vss cparasitic c={wfo1}
+xwdp dp vss cparasitic c={wfo2}
+xwdn dn vss cparasitic c={wfo2}
+xwouta outa vss cparasitic c={wfo5}
+xwoutb outb vss cparasitic c={wfo5}
+xwidle idle vss cparasitic c={wfo1}
+xwrun run vss cparasitic c={wfo3}
+xwforce force vss cparasitic c={wfo2}
+xwseta seta vss cparasitic c={wfo1}
+xwsetb setb vss cparasitic c={wfo1}
+
 .ends comparator

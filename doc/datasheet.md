@@ -59,9 +59,11 @@ order; such a column keeps the nominal decode, and the fpn bench reports its err
 
 ## Performance
 
-Both tables below come from the clean-clone CI run of commit c2340d9 on 2026-12-24, with each booster drawn in one
-row beside its cascodes (core simulated from its drawn and extracted layout, other blocks schematic). The plots were
-not regenerated for that run, except the layout.
+The decoded table below comes from the clean-clone CI run of commit c2340d9 on 2026-12-24, before the estimated
+wiring of the clock lines and the present clock generator and bias. The figures table comes from signoff sim runs of
+each bench at every corner on the present column on 2026-12-25, except the agreement at tt and ss_cold, which were
+not run to the end there and keep the c2340d9 figures. The core is simulated from its drawn and extracted layout,
+the other blocks from their schematics. The plots were not regenerated for either run, except the layout.
 
 Decoded input of one 128-cycle conversion through the decimator RTL, before trim (function bench, extracted core):
 
@@ -77,19 +79,19 @@ The worst error is 0.57% of full scale (ff_hot, 170 mV), and four mismatch sampl
 | figure | value | condition | source |
 |---|---|---|---|
 | OTA DC gain over +-0.3 V differential output | 66.5 dB or more | worst at ss_cold, 85 C | extracted |
-| phase margin, integrating and holding loops (in phir and before it) | 61.4 degrees or more | worst at ss_cold, -20 C | extracted |
-| CMFB loop phase margin | 96.5 degrees or more | | extracted |
-| booster loop phase margins, differential and common mode in each phase | 50.7 degrees or more (boost_n), 57.1 or more (boost_p) | worst at ff_hot, -20 C | extracted |
-| booster crossover over the integrating loop's | 1.41 or more (boost_n), 1.27 or more (boost_p) | worst at ss_cold, -20 C | extracted |
-| integrator settling, largest step after a swap | 0.084 to 0.90% at the window close | row missed at ss_cold and at 85 C, see below | extracted |
+| phase margin, integrating and holding loops (in phir and before it) | 61.2 degrees or more | worst at ss_cold, -20 C | extracted |
+| CMFB loop phase margin | 96.8 degrees or more | | extracted |
+| booster loop phase margins, differential and common mode in each phase | 50.0 degrees or more (boost_n), 56.6 or more (boost_p) | worst at ff_hot, -20 C | extracted |
+| booster crossover over the integrating loop's | 1.40 or more (boost_n), 1.24 or more (boost_p) | worst at ss_cold, -20 C | extracted |
+| integrator settling, largest step after a swap | 0.083 to 0.93% at the window close | row missed at ss_cold and at 85 C, see below | extracted |
 | input-referred noise of one conversion at OSR 1000 | 32.8 to 37.1 uV rms | 85 C, estimate from .noise and sampled kTC | extracted |
-| column power at tt | 496.3 uW | decimator aside | extracted |
+| column power at tt | 494.6 uW | decimator aside; d into a kit flip-flop's D input and 10 fF, db into a kit inverter and 5 fF, 10 fF on each phase and reset line, the kit's 0_1k wire-load table on the clock generator's and comparator's nets | extracted |
 | first conversion after power-up | 0.53% of full scale or less | 64 cycles | extracted |
-| output common mode at the first decision | 9.2 to 96.6 mV | row missed at tt and ff_hot | extracted |
-| SNR at OSR 1000, 64 inputs | 81.0 to 83.2 dB | every corner and temperature | model |
-| FPN after two-point trim, 30 columns | 0.0037, 0.0018, 0.0009% rms at -0.16, 0.01, 0.16 V | tt | model |
-| FPN before trim, mid-scale | 0.0029% rms | tt | model |
-| agreement of the model with a forced bitstream | 6.8 mV at tt, 27.8 mV at ss_cold, 1.9 mV at ff_hot | row missed at tt and ss_cold, see below | model against extracted |
+| output common mode at the first decision | 2.6 to 102.1 mV | row missed at tt and ff_hot | extracted |
+| SNR at OSR 1000, 64 inputs | 81.0 to 83.3 dB | every corner and temperature | model |
+| FPN after two-point trim, 30 columns | 0.0034, 0.0016, 0.0009% rms at -0.16, 0.01, 0.16 V | tt | model |
+| FPN before trim, mid-scale | 0.0028% rms | tt | model |
+| agreement of the model with a forced bitstream | 6.8 mV at tt and 27.8 mV at ss_cold (c2340d9), 1.2 mV at ff_hot | row missed at tt and ss_cold, see below | model against extracted |
 | decimator in the stock OpenROAD flow | setup slack 2.53 and 4.55 ns, hold 0.36 and 0.12 ns, no route or antenna violation | slow and fast corners, 15 ns with 5% derate | flow |
 
 The noise estimate is dominated by the charge that each swap moves with the OTA input capacitance (590 to
@@ -137,12 +139,13 @@ CMOS Image Sensors". It departs from it as follows.
 
 ## Limits and open items
 
-- The settling row is missed on the drawn core at ss_cold and at 85 C (0.084 to 0.90% against 0.2%). The step
+- The settling row is missed on the drawn core at ss_cold and at 85 C (0.083 to 0.93% against 0.2%). The step
   settles as a clean exponential, too slowly (tau 1.36 ns at ss_cold and 85 C).
-- The output common mode at the first decision is 96.6 mV off at ff_hot and 37.7 mV at tt against 20 mV.
-- The column draws 496.3 uW at tt against 500 uW, with little room.
-- The model's agreement row is missed at tt (6.8 mV) and ss_cold (27.8 mV). At ss_cold the column fit's leakage
-  (0.9958) differs from the transistors' (1.0000).
+- The output common mode at the first decision is 102.1 mV off at ff_hot and 38.5 mV at tt against 20 mV.
+- The column draws 494.6 uW at tt against 500 uW with its next stage and estimated wiring, with little room.
+- The model's agreement row was missed at tt (6.8 mV) and ss_cold (27.8 mV) before the estimated clock wiring
+  (c2340d9), and those corners were not run to the end on the present column. At ss_cold the column fit's leakage
+  (0.9958) differed from the transistors' (1.0000).
 - The fpn command takes its leakage from the OTA's DC gain rather than the column fit, to stay within seconds a
   sample, so its columns leak less than the fitted column.
 - signoff/pending holds each open row with its best figure and its attempts.

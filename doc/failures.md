@@ -344,6 +344,18 @@ and boosters at 11 uA a side without the 96 fF capacitors. All figures are from 
   0.102%, and with 2.5u 0.052%, but 2.5u left the holding loop before phir 53.9 degrees at ss_cold and -20 C against
   55. With 9.5u tails and 3u capacitors the step reads 0.086%, the holding loop keeps 55.2 degrees there (stability
   bench at ss_cold), and the power bench at tt reads 499.3 uW: both rows are met with little room.
+- **Power 512 uW with the bit's next stage and the wire loads.** The power bench had left d and db without their
+  next stage and the clock generator's and comparator's nets without wiring. With d on a kit flip-flop's D input and
+  10 fF, db on a kit inverter and 5 fF, 10 fF on each phase and reset line and the kit's wire-load table on the two
+  blocks' own nets, it read 512.3 uW at tt against 500. Cause: the current budget. Split by block in the transient
+  at tt, the clock generator drew 86 uW, 40 uW of it in its 16 kit delay cells, and the bias generator 21 uW in four
+  branches of 4.3 uA, two of which drive gates alone. Fix: phir's delay, four sg13g2_dlygate4sd3_1 and a
+  sg13g2_dlygate4sd1_1 (172 fJ a cycle at tt in a run of the chain alone), is two inverters with 1.6 um channels and
+  two kit inverters (about 40 fJ), and the two cascode-bias branches carry a quarter of their current, with vbpc and
+  vbnc within 15 mV of before at every corner. The power bench reads 494.6 uW. The wiring on the chop lines leaves
+  the swap's end 4.007 ns before phi2 at ss_cold against 4 (function bench). Without the second delay cell before
+  the chop flip-flop it was 4.20 ns, but the agreement row, met at ff_hot before, then read 5.17 mV there. One-change
+  variants read 1.22 (the cell kept) to 12.9 mV (no phase-line wiring) at ff_hot, so the cell stays.
 - **Start-up common mode set by the switches' charge.** With the CMFB sharing in phir, the output common mode settles
   70 to 120 mV away from vcmo, a steady state and not a slow approach. The sense loop holds the charge of the cmc
   node, so the error is the charge that the vbn-side plate of Cr brings in at phi2 and takes out at phir, over Cr
