@@ -27,7 +27,7 @@ bottom-plate copies, and a StrongARM latch with an SR latch makes the bit.
 | rst | in | clears the integrator, held for at least two clocks before a conversion and changed only while clk is low |
 | cal | in | selects a calibration level instead of vpix |
 | calsel | in | with cal, selects vcalhi (high) or vcallo (low) |
-| d, db | out | the bit and its complement, valid from the strobe where phi2 ends through the next phi2 |
+| d, db | out | the bit and its complement, valid from the strobe where phi2 ends through the next phi2; each drives one kit gate input and up to 10 fF of wiring beside the column's own 3 fF (the load of the power figure: a sg13g2_dfrbpq_1 D input and 10 fF on d, a sg13g2_inv_1 and 5 fF on db); the timing figures take the column's 3 fF alone |
 | vdd, vss | supply | 1.2 V |
 
 The decimator has one coefficient generator and eight column accumulators (rtl/decimator.sv).
