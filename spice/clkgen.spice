@@ -83,7 +83,7 @@ Xchop2d chop2d chop2db vdd vss sg13g2_inv_2
 * The delay is two long-channel inverters, each charging the next one's gate through a 1.6 um channel, and two kit
 * inverters that square the edge. They take about a quarter of the energy of a chain of kit delay cells as long.
 * Long channels slow more when hot than the kit cells do, and phir starts 0.55 to 0.98 ns after the swap ends.
-XLN1 late1 cd2 vss vss sg13_lv_nmos w=0.15u l=1.6u   ; late1 falls as phi1 starts, and its fall sets the delay
+XLN1 late1 cd2 vss vss sg13_lv_nmos w=0.15u l=1.6u   ; late1 falls once cd2 rises, and its fall sets the delay
 XLP1 late1 cd2 vdd vdd sg13_lv_pmos w=0.3u l=1.6u
 XLN2 late2 late1 vss vss sg13_lv_nmos w=0.15u l=1.6u
 XLP2 late2 late1 vdd vdd sg13_lv_pmos w=0.3u l=1.6u   ; late2 rises with it
@@ -92,7 +92,6 @@ Xlate4 late late3 vdd vss sg13g2_inv_1
 Xphirn phirn t1 late vdd vss sg13g2_nand2_1
 Xphir phir phirn vdd vss sg13g2_inv_1
 Xphirb phirb phir vdd vss sg13g2_inv_1
-
 
 * WIRE LOADS
 * Estimated from the kit's 0_1k wire-load table (sg13g2_stdcell liberty): 0.1 fF/um over the table's length for the

@@ -35,7 +35,6 @@ Xbufb setb outb vdd vss sg13g2_inv_1
 Xsetp outp setb outn force vdd vss sg13g2_nor3_1
 Xsetn outn seta run outp vdd vss sg13g2_a21oi_1
 
-
 * WIRE LOADS
 * Estimated from the kit's 0_1k wire-load table (sg13g2_stdcell liberty): 0.1 fF/um over the table's length for the
 * net's fanout, counting each gate and each drain or source beyond the first, so 0.64, 1.45, 2.25 and 3.86 fF for

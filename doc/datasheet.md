@@ -62,7 +62,7 @@ order; such a column keeps the nominal decode, and the fpn bench reports its err
 The decoded table below comes from the clean-clone CI run of commit c2340d9 on 2026-12-24, before the estimated
 wiring of the clock lines and the present clock generator and bias. The figures table comes from signoff sim runs of
 each bench at every corner on the present column on 2026-12-25, except the agreement at tt and ss_cold, which were
-not run to the end there and keep the c2340d9 figures. The core is simulated from its drawn and extracted layout,
+taken from the clean-clone CI run of commit bf8b49b. The core is simulated from its drawn and extracted layout,
 the other blocks from their schematics. The plots were not regenerated for either run, except the layout.
 
 Decoded input of one 128-cycle conversion through the decimator RTL, before trim (function bench, extracted core):
@@ -91,7 +91,7 @@ The worst error is 0.57% of full scale (ff_hot, 170 mV), and four mismatch sampl
 | SNR at OSR 1000, 64 inputs | 81.0 to 83.3 dB | every corner and temperature | model |
 | FPN after two-point trim, 30 columns | 0.0034, 0.0016, 0.0009% rms at -0.16, 0.01, 0.16 V | tt | model |
 | FPN before trim, mid-scale | 0.0028% rms | tt | model |
-| agreement of the model with a forced bitstream | 6.8 mV at tt and 27.8 mV at ss_cold (c2340d9), 1.2 mV at ff_hot | row missed at tt and ss_cold, see below | model against extracted |
+| agreement of the model with a forced bitstream | 3.0 mV at tt, 25.4 mV at ss_cold, 1.2 mV at ff_hot | row missed at tt and ss_cold, see below | model against extracted |
 | decimator in the stock OpenROAD flow | setup slack 2.53 and 4.55 ns, hold 0.36 and 0.12 ns, no route or antenna violation | slow and fast corners, 15 ns with 5% derate | flow |
 
 The noise estimate is dominated by the charge that each swap moves with the OTA input capacitance (590 to
@@ -143,9 +143,8 @@ CMOS Image Sensors". It departs from it as follows.
   settles as a clean exponential, too slowly (tau 1.36 ns at ss_cold and 85 C).
 - The output common mode at the first decision is 102.1 mV off at ff_hot and 38.5 mV at tt against 20 mV.
 - The column draws 494.6 uW at tt against 500 uW with its next stage and estimated wiring, with little room.
-- The model's agreement row was missed at tt (6.8 mV) and ss_cold (27.8 mV) before the estimated clock wiring
-  (c2340d9), and those corners were not run to the end on the present column. At ss_cold the column fit's leakage
-  (0.9958) differed from the transistors' (1.0000).
+- The model's agreement row is missed at ss_cold (25.4 mV against 5 mV, clean-clone CI run of bf8b49b). At ss_cold
+  the column fit's leakage (0.9953) differs from the transistors' (1.0004) in that run.
 - The fpn command takes its leakage from the OTA's DC gain rather than the column fit, to stay within seconds a
   sample, so its columns leak less than the fitted column.
 - signoff/pending holds each open row with its best figure and its attempts.
