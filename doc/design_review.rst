@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
 A second reading of the plan and the specification added case S1. The chopper and the noise method were reviewed
 in a second round (R15 to R19), a third round on the drawn core added R20 to R26, a fourth round on its wiring found R27 to R31, of which only R27
-is kept below so far, a reading of the first column and its runs found cases L1 to L12, and a power run with the bit's next stage found L13. Each finding is kept below with its failing case,
+is kept below so far, a reading of the first column and its runs found cases L1 to L12, a power run with the bit's next stage found L13, and a reading of the documents against signoff/pending found L14. Each finding is kept below with its failing case,
 its severity, the fix now in the design, and the bench, test or run that covers it. Where the covering part is not
 built yet, the entry names the part that will carry it, and signoff/pending lists that part.
 
@@ -255,6 +255,11 @@ built yet, the entry names the part that will carry it, and signoff/pending list
      - minor
      - A long-channel phir delay and quarter-current cascode-bias branches.
      - power bench with those loads, row power
+   * - L14
+     - At ff, 1.08 V and 85 C the gain reads 63.6 dB against 65 dB; the documents gave the row as met.
+     - serious
+     - None yet; the datasheet and README name the miss.
+     - ff_low_hot gain bench, outside CI; signoff/pending
    * - R20
      - At ss, 1.08 V and -20 C the swap started 3.96 ns after the clk rise and the OTA was still recovering from it
        when phi2 opened.

@@ -136,7 +136,7 @@ synchronised reset, and were not repeated for them.
 | crossing | process, vdd, temperature, passives | result |
 | --- | --- | --- |
 | ss_hot | ss, 1.08 V, 85 C, wcs | every row met but settling (0.285%) |
-| ff_low_hot | ff, 1.08 V, 85 C, bcs | every row met but settling (0.244%) |
+| ff_low_hot | ff, 1.08 V, 85 C, bcs | every row met but settling (0.244%) in that run; the gain row has since read 63.6 dB there against 65 dB, missed (gain bench, drawn core of c2340d9, signoff/pending) |
 | ff_cold | ff, 1.32 V, -20 C, bcs | every row met but settling (0.345%) and the stretch power row (404 uW against 300) |
 | ss_passives_fast | ss, 1.08 V, -20 C, bcs | every row met but settling (0.366%) |
 | ff_passives_slow | ff, 1.32 V, 85 C, wcs | every row met but settling (0.349%) and the stretch power row (410 uW against 300) |
@@ -151,7 +151,7 @@ The levels and ports of the architecture plan hold, with one change. The DAC lev
 (+-0.22 V differential) instead of 0.70 V and 0.50 V, and the decode uses 0.22 V, while the input full scale stays
 0.4 V differential (vin from -0.2 to +0.2 V). With DAC levels equal to the input range, a column whose OTA offset
 is a few mV positive has every bit one near the top of the range and clips there after trim. The integrator state
-then stays within about +-0.28 V, inside the +-0.3 V range over which the gain row holds.
+then stays within about +-0.28 V, inside the +-0.3 V range over which the gain row is measured.
 
 | signal | value |
 |---|---|

@@ -59,11 +59,12 @@ order; such a column keeps the nominal decode, and the fpn bench reports its err
 
 ## Performance
 
-The decoded table below comes from the clean-clone CI run of commit c2340d9 on 2026-12-24, before the estimated
-wiring of the clock lines and the present clock generator and bias. The figures table comes from signoff sim runs of
-each bench at every corner on the present column on 2026-12-25, except the agreement at tt and ss_cold, which were
-taken from the clean-clone CI run of commit bf8b49b. The core is simulated from its drawn and extracted layout,
-the other blocks from their schematics. The plots were not regenerated for either run, except the layout.
+The decoded table below comes from the clean-clone CI run of commit c2340d9 on 2026-12-24, before the estimated wiring
+of the clock lines and the present clock generator and bias. The figures table comes from signoff sim runs of each
+bench at every corner on the present column on 2026-12-25, except the agreement at tt and ss_cold, which were taken
+from the clean-clone CI run of commit bf8b49b, and the gain at ff, 1.08 V and 85 C, whose run its row names. The core
+is simulated from its drawn and extracted layout, the other blocks from their schematics. The plots were not
+regenerated for either run, except the layout.
 
 Decoded input of one 128-cycle conversion through the decimator RTL, before trim (function bench, extracted core):
 
@@ -78,7 +79,7 @@ The worst error is 0.57% of full scale (ff_hot, 170 mV), and four mismatch sampl
 
 | figure | value | condition | source |
 |---|---|---|---|
-| OTA DC gain over +-0.3 V differential output | 66.5 dB or more | worst at ss_cold, 85 C | extracted |
+| OTA DC gain over +-0.3 V differential output | 66.5 dB or more at tt, ss_cold and ff_hot from -20 to 85 C; 63.6 dB at ff, 1.08 V and 85 C (row missed) | worst of the three at ss_cold, 85 C; the ff, 1.08 V, 85 C figure is from the gain bench at that crossing on the core of c2340d9 (signoff sim, outside CI), not rerun since | extracted |
 | phase margin, integrating and holding loops (in phir and before it) | 61.2 degrees or more | worst at ss_cold, -20 C | extracted |
 | CMFB loop phase margin | 96.8 degrees or more | | extracted |
 | booster loop phase margins, differential and common mode in each phase | 50.0 degrees or more (boost_n), 56.6 or more (boost_p) | worst at ff_hot, -20 C | extracted |
@@ -142,6 +143,7 @@ CMOS Image Sensors". It departs from it as follows.
 - The settling row is missed on the drawn core at ss_cold and at 85 C (0.083 to 0.93% against 0.2%). The step
   settles as a clean exponential, too slowly (tau 1.36 ns at ss_cold and 85 C).
 - The output common mode at the first decision is 102.1 mV off at ff_hot and 38.5 mV at tt against 20 mV.
+- The gain row is missed at ff, 1.08 V and 85 C (63.6 dB against 65 dB).
 - The column draws 494.6 uW at tt against 500 uW with its next stage and estimated wiring, with little room.
 - The model's agreement row is missed at ss_cold (25.4 mV against 5 mV, clean-clone CI run of bf8b49b). At ss_cold
   the column fit's leakage (0.9953) differs from the transistors' (1.0004) in that run.
