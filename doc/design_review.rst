@@ -256,7 +256,7 @@ built yet, the entry names the part that will carry it, and signoff/pending list
      - A long-channel phir delay and quarter-current cascode-bias branches.
      - power bench with those loads, row power
    * - L14
-     - At ff, 1.08 V and 85 C the gain reads 63.6 dB against 65 dB; the documents gave the row as met.
+     - At ff, 1.08 V and 85 C the gain row is missed (signoff/pending), and the documents gave it as met.
      - serious
      - None yet; the datasheet and README name the miss.
      - ff_low_hot gain bench, outside CI; signoff/pending
