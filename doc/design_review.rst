@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
 A second reading of the plan and the specification added case S1. The chopper and the noise method were reviewed
-in a second round (R15 to R19), a third round on the drawn core added R20 to R26, a fourth round on its wiring found R27 to R31, of which only R27
-is kept below so far, a reading of the first column and its runs found cases L1 to L12, a power run with the bit's next stage found L13, and a reading of the documents against signoff/pending found L14. Each finding is kept below with its failing case,
+in a second round (R15 to R19), a third round on the drawn core added R20 to R26, a fourth round on its wiring found R27 to R31,
+a reading of the first column and its runs found cases L1 to L12, a power run with the bit's next stage found L13, and a reading of the documents against signoff/pending found L14. Each finding is kept below with its failing case,
 its severity, the fix now in the design, and the bench, test or run that covers it. Where the covering part is not
 built yet, the entry names the part that will carry it, and signoff/pending lists that part.
 
@@ -312,3 +312,34 @@ built yet, the entry names the part that will carry it, and signoff/pending list
      - serious
      - Each booster is one compact row beside its cascodes.
      - stability bench, booster rows per phase on the extracted core
+   * - R28
+     - A 40 fF limit on the cascode gates fought the gain row: cascodes small enough for it read 59.2 dB at ss,
+       1.08 V and 85 C.
+     - serious
+     - No such limit is set. Each booster keeps a simple mirror output, with no cascoded output branch. The gain row
+       is met at tt, ss_cold and ff_hot and missed at ff, 1.08 V and 85 C (L14).
+     - gain bench, row dc_gain; stability bench, booster rows; the ff_low_hot gain bench outside CI;
+       signoff/pending, crossing_gain_ff_low_hot
+   * - R29
+     - A phase line coupling 0.3 fF to a floating vbn-side Cr plate brings about 0.35 fC a cycle, 30 mV of start-up
+       common mode at tt. Runs at review showed that the switches' own charge is larger.
+     - serious
+     - Not built. No wiring bench prints the phase-line couplings against 0.05 fF, the startup bench prints the
+       error whole rather than cmc - vbn and the charge part, and no run shows the switches' charge within 0.1 fC a
+       cycle (attempts in doc/failures.md, Start-up common mode set by the switches' charge).
+     - startup bench, row startup_cm (missed); signoff/pending, startup_cm and review_r29_startup_parts
+   * - R30
+     - A short hold run could not give the leakage a to the 0.02% a cycle that the agreement row needs at
+       vin = 0.17 V.
+     - serious
+     - Not built as the review asks. The model takes a from the column fit. The hold run (model/hold_run.sp) still
+       runs 3 cycles at reltol 1e-3 from a preset cmc, and its a is printed beside the fit's.
+     - agreement command (a, a_hold and the transistors' leakage); snr command (leakage_difference_pct);
+       signoff/pending, agreement and review_r30_hold_run
+   * - R31
+     - The CI levers were not counted at the tolerances the rows need; the plan's estimate was near 250
+       CPU-minutes.
+     - serious
+     - Not met. The README gives a per-bench split timed on 896e858, the solver settings tried and the whole run's
+       CPU-minutes, which are over 200.
+     - README, section on run times; signoff/pending, review_r31_ci_budget

@@ -220,9 +220,10 @@ with a 2 mV source patched into a copy of the project.
 
 ## Run times
 
-The clean-clone run of commit bf8b49b named under Results took 52.3 minutes on 8 cores and 357 CPU-minutes (355.3
-user, 1.6 system). The run of commit c2340d9 took 42.8 minutes and 287 CPU-minutes. Both miss the aim of 200
-CPU-minutes, and a 2-core machine would take about 180 minutes for the later one, over CI's 120.
+The clean-clone run of commit af1daae, which changed documents alone from bf8b49b, took 53.4 minutes on 8 cores and
+351 CPU-minutes (348.9 user, 2.4 system); the run of bf8b49b named under Results took 52.3 minutes and 357
+CPU-minutes, and that of c2340d9 42.8 minutes and 287 CPU-minutes. All miss the aim of 200 CPU-minutes, and a
+2-core machine would take about 176 minutes for the latest, over CI's 120 (signoff/pending, review_r31_ci_budget).
 
 The split below was timed with `/usr/bin/time signoff sim signoff/dercol.toml BENCH --corner tt` on commit 896e858,
 with up to two benches running beside each other.
